@@ -1,0 +1,160 @@
+"""Figures that the benches take from ngspice's wrdata output."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """An input that gives no trustworthy figure."""
+
+
+# READING
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or len(rows) < 3 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(rows)} rows do not match the {len(header)} named columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    found = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name} (it has {' '.join(header)})")
+        found[name] = rows[:, header.index(name)]
+    return found
+
+
+# FREQUENCY RESPONSE
+def _check_sweep(frequency, magnitude):
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if frequency.shape != magnitude.shape or len(frequency) < 5:
+        raise MeasureError("the sweep needs at least five points of frequency and magnitude")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the sweep's frequencies must rise from above zero")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude < 0):
+        raise MeasureError("the magnitude must be finite and not negative")
+    return frequency, magnitude
+
+
+def peak(frequency, magnitude):
+    """Frequency and height of the response's maximum, refined by a parabola in log frequency."""
+    frequency, magnitude = _check_sweep(frequency, magnitude)
+    top = int(np.argmax(magnitude))
+    if top in (0, len(magnitude) - 1):
+        raise MeasureError("the maximum lies at an end of the sweep")
+    x = np.log(frequency[top - 1:top + 2])
+    y = magnitude[top - 1:top + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return float(frequency[top]), float(magnitude[top])
+    shift = -b / (2 * a)
+    return float(frequency[top] * math.exp(shift)), float(c - b * b / (4 * a))
+
+
+def bandwidth(frequency, magnitude):
+    """Lower and upper -3 dB frequencies around the peak, interpolated in log frequency."""
+    frequency, magnitude = _check_sweep(frequency, magnitude)
+    _, height = peak(frequency, magnitude)
+    level = height / math.sqrt(2)
+    top = int(np.argmax(magnitude))
+    below = np.nonzero(magnitude[:top] < level)[0]
+    above = np.nonzero(magnitude[top:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasureError("the sweep does not reach 3 dB below the peak on both sides")
+
+    def crossing(i, j):
+        share = (level - magnitude[i]) / (magnitude[j] - magnitude[i])
+        return float(math.exp(math.log(frequency[i]) + share * (math.log(frequency[j]) - math.log(frequency[i]))))
+
+    low = below[-1]
+    high = top + above[0]
+    return crossing(low, low + 1), crossing(high - 1, high)
+
+
+# DISTORTION
+def harmonics(time, signal, fundamental, count=9, periods=None):
+    """Amplitudes of harmonics 1..count over the last whole periods, by least squares on a uniform grid."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform needs rising times and one value for each")
+    if fundamental <= 0:
+        raise MeasureError("the fundamental must be positive")
+    span = time[-1] - time[0]
+    whole = int(span * fundamental) if periods is None else periods
+    if whole < 1 or whole / fundamental > span * (1 + 1e-9):
+        raise MeasureError("the waveform is shorter than the periods asked for")
+    points = max(64 * count * whole, 512)
+    grid = np.linspace(time[-1] - whole / fundamental, time[-1], points, endpoint=False)
+    sampled = np.interp(grid, time, signal)
+    columns = [np.ones_like(grid)]
+    for k in range(1, count + 1):
+        columns += [np.cos(2 * math.pi * k * fundamental * grid), np.sin(2 * math.pi * k * fundamental * grid)]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, sampled, rcond=None)
+    return [float(math.hypot(solution[2 * k - 1], solution[2 * k])) for k in range(1, count + 1)]
+
+
+def thd_percent(time, signal, fundamental, count=9, periods=None):
+    """Total harmonic distortion of harmonics 2..count against the fundamental, in percent."""
+    amplitudes = harmonics(time, signal, fundamental, count, periods)
+    if amplitudes[0] <= 0:
+        raise MeasureError("the fundamental is zero")
+    return 100 * math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0]
+
+
+# SETTLING
+def settle_time(time, signal, tolerance, start=0.0):
+    """Time after start at which the signal last left a band of tolerance around its final value."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or len(time) < 3:
+        raise MeasureError("the waveform needs at least three points")
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.nonzero(np.abs(signal - signal[-1]) > tolerance)[0]
+    if len(outside) and time[outside[-1]] > time[-1] - 0.1 * (time[-1] - time[0]):
+        raise MeasureError("the signal is still moving in the last tenth of the run")
+    last = time[outside[-1] + 1] if len(outside) else time[0]
+    return max(0.0, float(last - start))
+
+
+def crossing_time(time, signal, level, rising=True, after=0.0):
+    """First time after a moment at which the signal crosses a level in the given direction."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("the waveform needs at least two points")
+    sign = 1 if rising else -1
+    for i in np.nonzero(time >= after)[0][:-1]:
+        if sign * (signal[i] - level) < 0 <= sign * (signal[i + 1] - level):
+            share = (level - signal[i]) / (signal[i + 1] - signal[i])
+            return float(time[i] + share * (time[i + 1] - time[i]))
+    raise MeasureError(f"the signal never crosses {level} {'upward' if rising else 'downward'}")
+
+
+# DIGITAL AND SUPPLY
+def code_from_levels(levels, vdd):
+    """Binary code from pin voltages listed from bit 0 upward; a pin near mid-supply is undecided."""
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level - vdd / 2) < 0.2 * vdd:
+            raise MeasureError(f"bit {bit} sits at {level:.3f} V, between the logic levels")
+        code |= int(level > vdd / 2) << bit
+    return code
+
+
+def mean_supply_current(time, source_current, start, stop):
+    """Mean current drawn from a supply source over a window; ngspice gives a source's current as negative when it delivers."""
+    time, source_current = np.asarray(time, float), np.asarray(source_current, float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3 or stop <= start:
+        raise MeasureError("the window holds fewer than three points")
+    return float(-np.trapezoid(source_current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

@@ -1,0 +1,151 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def band_pass(frequency, f0=1e6, bandwidth=490e3, peak=20e3):
+    """|Vz/Iin| of the filter's transfer function, whose peak is exactly f0 and height exactly R."""
+    s = 2j * math.pi * frequency
+    w0, wb = 2 * math.pi * f0, 2 * math.pi * bandwidth
+    return np.abs(peak * wb * s / (s * s + wb * s + w0 * w0))
+
+
+# FREQUENCY RESPONSE
+@pytest.mark.parametrize("f0", [0.8e6, 1.0e6, 1.23e6])
+def test_peak_finds_centre_and_height(f0):
+    frequency = np.logspace(5, 7, 401)
+    centre, height = measure.peak(frequency, band_pass(frequency, f0=f0))
+    assert centre == pytest.approx(f0, rel=2e-4)
+    assert height == pytest.approx(20e3, rel=1e-4)
+
+
+def test_bandwidth_of_known_filter():
+    frequency = np.logspace(5, 7, 401)
+    low, high = measure.bandwidth(frequency, band_pass(frequency, bandwidth=490e3))
+    assert high - low == pytest.approx(490e3, rel=2e-3)
+    assert low < 1e6 < high
+    assert low * high == pytest.approx(1e12, rel=2e-3)
+
+
+def test_bandwidth_tells_wide_from_narrow():
+    frequency = np.logspace(5, 7, 401)
+    narrow = measure.bandwidth(frequency, band_pass(frequency, bandwidth=380e3))
+    wide = measure.bandwidth(frequency, band_pass(frequency, bandwidth=660e3))
+    assert narrow[1] - narrow[0] == pytest.approx(380e3, rel=2e-3)
+    assert wide[1] - wide[0] == pytest.approx(660e3, rel=2e-3)
+
+
+def test_peak_at_sweep_end_fails():
+    frequency = np.logspace(5, 6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(frequency, frequency)
+
+
+def test_bandwidth_needs_both_edges():
+    frequency = np.logspace(5.9, 6.1, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(frequency, band_pass(frequency))
+
+
+def test_falling_frequencies_fail():
+    frequency = np.logspace(7, 5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(frequency, band_pass(frequency))
+
+
+# DISTORTION
+def test_thd_of_known_harmonics():
+    time = np.sort(np.random.default_rng(7).uniform(0, 12e-6, 6000))
+    wave = (0.1 * np.sin(2 * math.pi * 1e6 * time) + 0.0005 * np.sin(2 * math.pi * 2e6 * time + 0.3)
+            + 0.001 * np.cos(2 * math.pi * 3e6 * time) + 0.9)
+    assert measure.thd_percent(time, wave, 1e6, periods=10) == pytest.approx(math.hypot(0.5, 1.0), rel=2e-2)
+    amplitudes = measure.harmonics(time, wave, 1e6, count=3, periods=10)
+    assert amplitudes[0] == pytest.approx(0.1, rel=1e-3)
+    assert amplitudes[1] == pytest.approx(0.0005, rel=3e-2)
+    assert amplitudes[2] == pytest.approx(0.001, rel=3e-2)
+
+
+def test_thd_of_pure_sine_is_small():
+    time = np.linspace(0, 10e-6, 20001)
+    assert measure.thd_percent(time, np.sin(2 * math.pi * 1e6 * time), 1e6) < 1e-3
+
+
+def test_thd_needs_enough_periods():
+    time = np.linspace(0, 2e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_percent(time, np.sin(2 * math.pi * 1e6 * time), 1e6, periods=10)
+
+
+# SETTLING AND EDGES
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 50e-6, 50001)
+    wave = 1.0 - 0.5 * np.exp(-time / 2e-6)
+    expected = 2e-6 * math.log(0.5 / 2e-3)
+    assert measure.settle_time(time, wave, 2e-3) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, wave, 2e-3, start=5e-6) == pytest.approx(expected - 5e-6, rel=1e-3)
+
+
+def test_settle_time_sees_late_disturbance():
+    time = np.linspace(0, 20e-6, 20001)
+    wave = np.where((time > 12e-6) & (time < 13e-6), 0.01, 0.0)
+    assert measure.settle_time(time, wave, 2e-3) == pytest.approx(13e-6, abs=2e-9)
+
+
+def test_settle_time_fails_while_moving():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.sin(2 * math.pi * 3.3e6 * time), 1e-3)
+
+
+def test_crossing_time_tells_edges_apart():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = np.where(time < 1e-6, 1.8, np.where(time < 3e-6, 0.0, 1.8))
+    assert measure.crossing_time(time, wave, 0.9, rising=False) == pytest.approx(1e-6, abs=2e-9)
+    assert measure.crossing_time(time, wave, 0.9, rising=True) == pytest.approx(3e-6, abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(time, wave, 0.9, rising=True, after=3.5e-6)
+
+
+# DIGITAL AND SUPPLY
+def test_code_reads_bit_zero_first():
+    assert measure.code_from_levels([1.8, 0, 0, 0, 0, 1.8], 1.8) == 33
+    assert measure.code_from_levels([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+    assert measure.code_from_levels([1.8, 1.8, 0, 0, 1.8, 0], 1.8) == 19
+
+
+def test_code_refuses_midlevel():
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels([1.8, 0.9], 1.8)
+
+
+def test_supply_current_sign_and_window():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 5e-6, -300e-6, -120e-6)
+    assert measure.mean_supply_current(time, current, 6e-6, 10e-6) == pytest.approx(120e-6, rel=1e-6)
+    assert measure.mean_supply_current(time, current, 0, 4e-6) == pytest.approx(300e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_supply_current(time, current, 9e-6, 8e-6)
+
+
+# READING
+def test_read_wrdata_good():
+    data = measure.read_wrdata(CASES / "response_good.txt", ["frequency", "zt"])
+    assert data["zt"][3] == 2.0e4
+    assert measure.peak(data["frequency"], data["zt"])[0] == pytest.approx(1e6, rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["response_garbled.txt", "response_short_row.txt", "no_such_file.txt"])
+def test_read_wrdata_refuses_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["frequency", "zt"])
+
+
+def test_read_wrdata_refuses_missing_column():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "response_good.txt", ["frequency", "v(z)"])

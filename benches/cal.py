@@ -25,8 +25,9 @@ STOP = RELEASE + LIMIT + 4e-6
 F_TARGET = 1e6
 
 
-def fixture(vdd):
+def fixture(vdd, ramp):
     """The top with its bench loads, supply and reference current."""
+    supply = f"pwl(0 0 {RAMP} {vdd})" if ramp else f"dc {vdd}"
     pins = " ".join(["in z iref clk cmp", *CODE_PINS, "h", *TONE_PINS, "ten cen pre vdd 0"])
     return f"""
 .include {os.environ['SIGNOFF_HEADER']}
@@ -36,7 +37,7 @@ def fixture(vdd):
 xdut {pins} anobiq
 
 * SUPPLY AND REFERENCE
-vsup vsrc 0 pwl(0 0 {RAMP} {vdd})
+vsup vsrc 0 {supply}
 rsup vsrc vdd 2
 iref vdd iref 5u
 riref vdd iref 20meg
@@ -61,14 +62,16 @@ def calibration_deck(vdd):
     drivers = "\n".join(f"rd_{pin} a_{pin} {pin} 500" for pin in outputs if pin != "done")
     analog = " ".join(f"a_{pin}" if pin != "done" else "done" for pin in outputs)
     return f"""* calibration transient
-{fixture(vdd)}
+{fixture(vdd, ramp=True)}
 * CLOCK AND RESET
 vclk clks 0 pulse(0 {vdd} {RAMP} 1n 1n {CLOCK / 2 - 1e-9} {CLOCK})
 rclk clks clk 200
 vrst rstn 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {vdd})
 
 * LOGIC
-.model to_logic adc_bridge(in_low={0.35 * vdd} in_high={0.65 * vdd} rise_delay=50p fall_delay=50p)
+* One threshold and no band between: an input inside the band reads as unknown, and
+* Icarus takes 0 to x and x to 1 as two rising edges, which clocked the logic twice.
+.model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n input_load=1f)
 .model cal_sar d_cosim simulation="ivlng" sim_args=["{LOGIC}"]
 abridge_in [rstn clk cmp] [g_rstn g_clk g_cmp] to_logic
@@ -99,7 +102,7 @@ tran 2n {30 / frequency} {10 / frequency} 2n
 wrdata distortion.txt v(z)
 """ if amplitude else ""
     return f"""* small-signal runs at code {code}, half unit {half}
-{fixture(vdd)}
+{fixture(vdd, ramp=False)}
 {static_inputs(vdd, code, half)}
 iin 0 in dc 0 ac 1 sin(0 {amplitude} {frequency})
 .options sparse

@@ -2,7 +2,7 @@
 
 * FILTER CORE
 * XN is joined to X and WG to WA here, so each loop can be broken on core alone.
-xcore IN Z X X WA WA TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO VDD VSS core
+xcore IN Z X X WA WA TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO PRE VDD VSS core
 
 * OTA TAIL DAC
 xtail TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B D0 D1 D2 D3 D4 D5 H IREFT VDD VSS ota_tail

@@ -1,7 +1,7 @@
-.subckt core W Z X XN WA WG TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO VDD VSS
+.subckt core W Z X XN WA WG TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO PRE VDD VSS
 
 * FTFN
-xftfn Y X XN W WA WG Z IBF VDD VSS ftfn
+xftfn Y X XN W WA WG Z IBF PRE VDD VSS ftfn
 
 * OTA
 * O+ ends on its own load inside the OTA.

@@ -1,4 +1,4 @@
-.subckt ftfn Y X XN W WA WG Z IBF VDD VSS
+.subckt ftfn Y X XN W WA WG Z IBF PRE VDD VSS
 
 * BIAS
 xmpb IBF IBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,6 +23,21 @@ xcbnu vbnu VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbpd VDD vbpd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccp VDD vcp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* precharge bypass
+* The filters settle in about 30 us on their own, so PRE shorts them at power-up and through the quiet wait.
+* Each PMOS has its well on the filtered line, because near 0.85 V at slow_cold a gate with the well at
+* VDD is weaker than the 1 Mohm it shorts.
+xmpre1 preb PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnre1 preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpre2 pret preb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnre2 pret preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsnu_n vbnu0 pret vbnu VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnu_p vbnu0 preb vbnu vbnu sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspd_n vbpd0 pret vbpd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspd_p vbpd0 preb vbpd vbpd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn_n vbn0 pret vbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn_p vbn0 preb vbn vbn sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gates
 xmps3 vcn vbpd sps3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -171,3 +171,128 @@ Second review of the plan
        ``model.f0_agree_pct``.
      - Open until the model exists (``model`` in ``signoff/pending``).
      - open
+
+Changes to the plan
+-------------------
+
+Building the blocks changed the plan in seven places:
+
+1. Every OTA segment has split half-current tails with its degeneration
+   resistor between the two sources, so the resistor drops no DC voltage
+   (S2). The OTA and its tail DAC have an A and a B tail port a segment.
+2. The OTA's output mirrors copy at 1:1 (S1).
+3. After reset release the logic waits eight tone periods with PRE on
+   before the first trial (S4).
+4. The top drops RSTN, which only the logic uses, and gains CMP, the phase
+   detector's output to the logic.
+5. The bias block sinks 5 uA from each bias port, and each receiving block
+   takes it on a PMOS diode.
+6. The logic raises cmp_en only in step 0 of the last three tone periods of
+   each bit.
+7. PRE reaches the FTFN, whose bias-line filters are shorted while PRE is
+   high (see the note on the FTFN bias filters and power-up). Core and FTFN
+   gained a PRE port.
+
+The changed plan was reviewed in the same way as the first one, by a
+reviewer who had only the specification and the changed plan. Changes 1 to
+6 were reviewed together and change 7 on its own. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - The split-tail sinks make noise that no longer cancels as common
+       mode. A unit segment with plain mirrors gave 27 times 4kT Gm at the
+       output at fast_hot, which scales to about 7 pA/rtHz for the OTA
+       against its 2.4 share.
+     - high
+     - Not yet chosen. Candidates are one shared tail a segment with a
+       higher VREF, degenerated mirrors, and a larger C2 at more current.
+     - ``cal.noise_pa`` at every corner; the ``ota_gm`` bench prints the
+       OTA's input noise.
+     - STATUS_C1
+   * - C2
+     - Each source node follows its own gate, so at Z's trough (0.70 V at
+       slow_cold) the A-side tail node falls to 0.07 to 0.12 V and the
+       large-signal gm moves by up to 1.3 %.
+     - high
+     - Raise VREF to about 1.05 V at 1.62 V, and switch the sinks at their
+       gates (as built).
+     - Row ``tail_headroom``; ``ota_gm`` prints the compression at 0.22 V
+       peak.
+     - STATUS_C2
+   * - C3
+     - A mismatch between a segment's A and B sinks is an input offset of
+       delta Rs/2, which moves Z's DC with every trial code by 0.6 mV
+       sigma while the low-pass reference lags.
+     - medium
+     - Larger sinks, or a shared tail, with a budget line.
+     - The 200-seed calibration at fast_hot (open).
+     - open
+   * - C4
+     - The bias line's own noise (the bias block's NMOS mirror) reaches the
+       current follower's sources, 6.4 pA/rtHz at fast_hot without a
+       filter.
+     - high
+     - RC filters on the receiving gate lines, shorted while PRE is high.
+     - ``cal.noise_pa``; ``startup.settle_us``.
+     - STATUS_C4
+   * - C5
+     - After a transient, ngspice finds a new operating point from the
+       sources at time zero, so an .ac after the search would see the
+       reset code.
+     - medium
+     - The ``cal`` bench runs .ac, .noise and THD in a second deck with the
+       held code applied through the blocks' own input inverters, and
+       prints the code it used.
+     - ``cal.held_code``.
+     - fixed
+   * - C6
+     - Without cascodes, 33 uA in each O- branch gives 1.3 to 3.5 uS of
+       output conductance, which adds 21 to 56 kHz of bandwidth and takes
+       fast_hot past 660 kHz.
+     - medium
+     - Low-Vdsat PMOS cascodes (as built).
+     - ``bw.bw_khz`` at fast_hot; ``ota_gm.gout_us``.
+     - STATUS_C6
+   * - C7
+     - The supply plan was misadded (0.34 mA rather than 0.30), and the
+       tone DAC's bias keeps flowing after done.
+     - low
+     - Re-tallied from the run.
+     - ``cal.idd_ua`` at tt.
+     - STATUS_C7
+   * - C8
+     - The plan did not say on which edge the votes are read; read on the
+       edge that raises cmp_en, each bit's first vote is the previous
+       bit's last decision.
+     - low
+     - The logic reads the comparator on the rising edge that ends step 0.
+     - Logic sequence test (comparator that changes on the falling edge,
+       one wrong vote in three).
+     - fixed
+   * - C9
+     - At slow_cold a minimum transmission gate is weaker than the 1 Mohm
+       it shorts for line voltages between 0.76 and 0.93 V (up to 4 Mohm at
+       0.85 V), because Vtn with body effect plus Vtp nearly equals 1.62 V.
+       A line that sits there settles slowly at power-up.
+     - medium
+     - Keep every filtered line outside 0.70 to 1.00 V at slow_cold, or use
+       a single-type switch with overdrive there.
+     - ``startup.settle_us`` at slow_cold.
+     - STATUS_C9
+   * - C10
+     - The filter resistors' own noise is missing from the noise budget,
+       about 0.3 pA/rtHz a sink at fast_hot, which uses most of the margin
+       if the W and Z sinks share a line.
+     - low
+     - Add the line to the budget, or give the sinks separate lines.
+     - ``cal.noise_pa`` at fast_hot.
+     - open

@@ -6,7 +6,7 @@ pair, a res_high_po between its two sources and one tail port for each source. T
 drains are joined across segments and drive PMOS low-voltage cascode mirrors. O- is the B-side
 PMOS copy against an NMOS copy of the A side, so O- sinks current when INP is above INN. O+ is a
 quarter copy of the A side into a matched NMOS diode. IBO biases the PMOS cascodes through a
-single PMOS diode. ``blocks/ota_gen.py`` writes ``ota.sp`` and ``ota_tail.sp`` and holds every
+single PMOS diode. ``blocks/make_ota.py`` writes ``ota.sp`` and ``ota_tail.sp`` and holds every
 size.
 
 The tail DAC mirrors the bias sink on IREFT into 8 reference sink units (0.75 uA each at tt).

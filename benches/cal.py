@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration bench: power-up, reset release, the search, then .ac, .noise and THD at the held code."""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -73,7 +74,7 @@ vrst rstn 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {vdd})
 * Icarus takes 0 to x and x to 1 as two rising edges, which clocked the logic twice.
 .model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n input_load=1f)
-.model cal_sar d_cosim simulation="ivlng" sim_args=["{LOGIC}"]
+.model cal_sar d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"]
 abridge_in [rstn clk cmp] [g_rstn g_clk g_cmp] to_logic
 alogic [g_rstn g_clk g_cmp] [{digital}] cal_sar
 abridge_out [{digital}] [{analog}] from_logic
@@ -127,7 +128,7 @@ def simulate(name, deck):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-           or "timestep too small" in line.lower()]
+           or "timestep too small" in line.lower() or "mismatched xspice/co-simulator" in line.lower()]
     if done.returncode != 0 or bad:
         raise SystemExit(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
     return folder, log
@@ -142,6 +143,10 @@ def main():
     if not LOGIC.is_file():
         raise SystemExit(f"{LOGIC} is missing: run make first")
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # ngspice folds the model's strings to lower case, so an absolute path with capitals
+    # names no file and the logic loads with no ports. The image is copied beside the deck.
+    shutil.copy(LOGIC, Path(os.environ.get("SIGNOFF_DIR", ".")) / LOGIC.name)
 
     # SEARCH
     folder, _ = simulate("calibration", calibration_deck(vdd))

@@ -35,7 +35,7 @@ First review
        alike at every code.
      - ``ota_gm`` block bench (gm at codes 0, 19, 63 and its compression
        at 0.22 V peak); ``cal.f0_err_pct``.
-     - STATUS_R1
+     - built. f0 met at every corner in the CI run (-1.28 to +0.67 %); compression 0.65 to 0.86 % against the 0.7 % target (``ota_gm``, schematic)
    * - R2
      - At slow_cold X and Y swing 0.23 to 1.39 V during the search; a
        follower that clips there moves f0 by 0.6 to 1.7 %.
@@ -44,7 +44,7 @@ First review
        the Y-to-X follower; the OTA's O- output without cascodes.
      - ``cal`` prints the X and Y extremes of the search at every corner;
        ``cal.f0_err_pct`` at slow_cold.
-     - STATUS_R2
+     - built in part. X and Y reach 0.28 to 1.33 V at slow_cold in ``cal``; the follower is class A, and its gain at 0.58 V peak is 0.3 to 1.7 % off against 0.2 % (FTFN block runs), open
    * - R3
      - A plain mirror input at W cannot meet input impedance, noise and
        current together (5.1 pA/rtHz at 1 kohm, or 4 degrees of input
@@ -53,7 +53,7 @@ First review
      - Regulated common-gate input, loop broken at WA/WG with its own
        phase-margin row.
      - ``pm.input_pm_deg``; ``cal.noise_pa``.
-     - STATUS_R3
+     - fixed. ``pm.input_pm_deg`` 67 to 78 deg; input impedance 297 to 464 ohm at 1 MHz (FTFN block runs)
    * - R4
      - The search holds the last code below 1 MHz, so f0 can sit a whole
        step low (2 % at code 0).
@@ -61,7 +61,7 @@ First review
      - A half unit in the tail DAC is turned on with done.
      - Logic sequence test (held state has the half unit on);
        ``cal.f0_err_pct``.
-     - STATUS_R4
+     - fixed. The held state has the half unit on (logic test); f0 met at every corner
    * - R5
      - The staircase's 7th and 9th harmonics add 2.3 to 2.9 mV at the
        strobe and hold f0 low by up to 0.5 %.
@@ -69,7 +69,7 @@ First review
      - A designed comparator threshold of about +2.6 mV.
      - ``offset.offset_mv`` (mean is the designed threshold, sigma is
        judged). Sizing by the model is open.
-     - STATUS_R5
+     - built. Threshold mean +2.65 mV, sigma 0.99 mV over 30 seeds at tt; sizing by the model is open
    * - R6
      - A tail DAC cannot give both a 2 % step and a 0.76 to 1.40 span unless
        gm is proportional to the tail current, and a pre-trim figure read
@@ -78,7 +78,7 @@ First review
      - Segmented OTA of R1; 25 base units, nominal code 19, which is also
        the reset code.
      - ``cal.f0_pretrim_err_pct``; ``ota_gm`` gm per code.
-     - STATUS_R6
+     - fixed. gm 71.7, 127 and 255 uS at codes 0, 19 and 63 at tt (``ota_gm``); ``cal.f0_pretrim_err_pct`` -5.1 % at tt
    * - R7
      - The loop's excess phase narrows the bandwidth by f0 a radian; a
        follower with 1.4 degrees of lag gives 377 kHz at slow_cold.
@@ -87,7 +87,7 @@ First review
        490 kHz.
      - ``bw.bw_khz`` at every corner; ``pm`` prints the closed follower's
        phase at 1 MHz.
-     - STATUS_R7
+     - fixed on the schematic. ``bw.bw_khz`` 428 to 560 kHz; the closed follower lags 1.8 to 2.1 deg at 1 MHz, cancelled in part by Rlead (1.67 kohm); extracted check open (S3)
    * - R8
      - The f0 error budget was sized at tt, where 1 % of f0 is 8 mV at the
        strobe, but at fast_hot it is 5.5 mV.
@@ -96,14 +96,14 @@ First review
        reference and kickback 1 mV, skew 1 ns.
      - ``offset.offset_mv`` sigma; ``cal.f0_err_pct`` at fast_hot. The
        200-seed calibration runs are open.
-     - STATUS_R8
+     - built. Comparator sigma 0.99 mV; f0 -1.28 % at fast_hot; the 200-seed runs are open
    * - R9
      - The OTA noise line used the tt divisor; at fast_hot the noise sum
        was 3.2 pA/rtHz against a 2.85 budget.
      - medium
      - Noise table sized at fast_hot.
      - ``cal.noise_pa`` at every corner.
-     - STATUS_R9
+     - open. ``cal.noise_pa`` 6.6 to 8.4 pA/rtHz against 3.5 (listed)
 
 Second review of the plan
 -------------------------
@@ -126,7 +126,7 @@ Second review of the plan
      - Output mirrors copy at 1:1, so the pair carries the full gm and the
        mirrors' share of the input-referred noise halves.
      - ``cal.noise_pa`` at every corner.
-     - STATUS_S1
+     - open. 1:1 mirrors built, but noise is 6.6 to 8.4 pA/rtHz (listed, see C1)
    * - S2
      - With one tail input a segment, half the tail current flows through
        each degeneration resistor and drops about 0.2 V, leaving the tail
@@ -137,7 +137,7 @@ Second review of the plan
        segment has an A and a B tail port.
      - ``ota_gm.tail_node_min_v`` at Z's trough (row ``tail_headroom`` of
        the project's configuration, at least 0.15 V).
-     - STATUS_S2
+     - open. Split tails built; the source node reaches 0.128 V at slow_cold against 0.15 V (listed, see C2)
    * - S3
      - Calibrated f0 and bandwidth are judged only on schematics. 0.7 pF
        more at Z than estimated takes the slow_cold bandwidth to about
@@ -159,7 +159,7 @@ Second review of the plan
      - Logic sequence test (one-clock reset during the search, then a
        full search with at least 64 clocks of precharge);
        ``cal.cal_time_us``.
-     - STATUS_S4
+     - fixed. The logic sequence test passes, and ``cal.cal_time_us`` is 44.1 us
    * - S5
      - The model bench compares core's f0 at the model's own code, so an
        error in the model's phase detector moves both figures together and
@@ -217,7 +217,7 @@ reviewer who had only the specification and the changed plan. Changes 1 to
        higher VREF, degenerated mirrors, and a larger C2 at more current.
      - ``cal.noise_pa`` at every corner; the ``ota_gm`` bench prints the
        OTA's input noise.
-     - STATUS_C1
+     - open (listed). The OTA alone gives 70 to 72 nV/rtHz at its input (``ota_gm``)
    * - C2
      - Each source node follows its own gate, so at Z's trough (0.70 V at
        slow_cold) the A-side tail node falls to 0.07 to 0.12 V and the
@@ -227,7 +227,7 @@ reviewer who had only the specification and the changed plan. Changes 1 to
        gates (as built).
      - Row ``tail_headroom``; ``ota_gm`` prints the compression at 0.22 V
        peak.
-     - STATUS_C2
+     - open (listed). 0.128 V at slow_cold; compression 0.65 to 0.86 %
    * - C3
      - A mismatch between a segment's A and B sinks is an input offset of
        delta Rs/2, which moves Z's DC with every trial code by 0.6 mV
@@ -243,7 +243,7 @@ reviewer who had only the specification and the changed plan. Changes 1 to
      - high
      - RC filters on the receiving gate lines, shorted while PRE is high.
      - ``cal.noise_pa``; ``startup.settle_us``.
-     - STATUS_C4
+     - fixed in the FTFN (filters of 1 Mohm and 5 pF, shorted while PRE); the OTA tail DAC lines are not filtered yet
    * - C5
      - After a transient, ngspice finds a new operating point from the
        sources at time zero, so an .ac after the search would see the
@@ -261,14 +261,14 @@ reviewer who had only the specification and the changed plan. Changes 1 to
      - medium
      - Low-Vdsat PMOS cascodes (as built).
      - ``bw.bw_khz`` at fast_hot; ``ota_gm.gout_us``.
-     - STATUS_C6
+     - built. Output conductance 1.1 uS against 0.6 uS; ``bw.bw_khz`` 560 kHz at fast_hot is within the limit
    * - C7
      - The supply plan was misadded (0.34 mA rather than 0.30), and the
        tone DAC's bias keeps flowing after done.
      - low
      - Re-tallied from the run.
      - ``cal.idd_ua`` at tt.
-     - STATUS_C7
+     - fixed. ``cal.idd_ua`` 306 uA at tt
    * - C8
      - The plan did not say on which edge the votes are read; read on the
        edge that raises cmp_en, each bit's first vote is the previous
@@ -287,7 +287,7 @@ reviewer who had only the specification and the changed plan. Changes 1 to
      - Keep every filtered line outside 0.70 to 1.00 V at slow_cold, or use
        a single-type switch with overdrive there.
      - ``startup.settle_us`` at slow_cold.
-     - STATUS_C9
+     - fixed. PMOS wells on the filtered node; ``startup.settle_us`` 7.8 us at slow_cold
    * - C10
      - The filter resistors' own noise is missing from the noise budget,
        about 0.3 pA/rtHz a sink at fast_hot, which uses most of the margin

@@ -44,7 +44,37 @@ StrongARM comparator, and sets the OTA's tail current so that f0 lands on
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `make check` (`signoff run signoff/anobiq.toml`)
+from a clean clone, on the schematic with estimated wire loads. No block is drawn yet, so
+no figure comes from an extracted layout, and the model does not exist yet. The verdict of
+that run was SIGNOFF OPEN: every row that failed is on `signoff/pending`.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+| --- | --- | --- | --- | --- | --- |
+| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.67 % | -0.90 % | -1.28 % | met |
+| held code, half unit on (`cal.held_code`) | | 24 | 42 | 7 | |
+| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | -5.1 % | -19.9 % | +14.9 % | |
+| calibration time after release (`cal.cal_time_us`) | 48 us | 44.1 us | 44.1 us | 44.1 us | met |
+| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 306 uA | 328 uA | 268 uA | met |
+| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.19 % | 0.25 % | 0.18 % | met |
+| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 7.6 | 6.6 | 8.4 | missed, pending |
+| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 490 kHz | 428 kHz | 560 kHz | met |
+| follower phase margin (`pm.pm_deg`) | 55 deg | 76 deg | 79 deg | 74 deg | met |
+| W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 69 deg | 78 deg | 67 deg | met |
+| power-up settling, reset held (`startup.settle_us`) | 20 us | 10.9 us | 7.8 us | 9.1 us | met |
+| comparator threshold sigma, 30 seeds (`offset.offset_mv`) | 2 mV | 0.99 mV | | | met |
+| tail DAC smallest step, 30 seeds (`dac.tail_min_step_lsb`) | above 0 | 0.50 LSB | | | met |
+| tone DAC smallest step, 30 seeds (`dac.tone_min_step_lsb`) | above 0 | 0.92 LSB | | | met |
+| OTA source node at Z's trough (`ota_gm.tail_node_min_v`) | 0.15 V | 0.28 V | 0.13 V | 0.43 V | missed, pending |
+
+During the search X and Y stayed between 0.28 and 1.33 V at slow_cold (`cal.x_min_v`,
+`cal.x_max_v`). The stretch row for f0 (1.5 %) is met on the schematic at every corner, and
+the stretch row for noise (2.5 pA/rtHz) is missed.
+
+The noise limit is missed by a factor of two to 2.4. The OTA's split-tail sinks and its 1:1
+output mirrors dominate (71 nV/rtHz at its input at tt, `ota_gm.ota_noise_code19_nv`), as
+the design review found. The model, the logic bench and flow, the core's layout, the
+datasheet, the planted faults and the recorded make targets are not built yet.
 
 ## Using it
 

@@ -38,25 +38,16 @@ vh vh 0 {vdd*half}
 
 * TAIL DAC INTO ITS OTA
 * Each tail line passes a 0 V source so that the total sink current can be summed
-xtail tba tbb tha thb t0a t0b t1a t1b t2a t2b t3a t3b t4a t4b t5a t5b d0 d1 d2 d3 d4 d5 h ireft vdd 0 ota_tail
-vtba ota_tba tba 0
-vtbb ota_tbb tbb 0
-vtha ota_tha tha 0
-vthb ota_thb thb 0
-vt0a ota_t0a t0a 0
-vt0b ota_t0b t0b 0
-vt1a ota_t1a t1a 0
-vt1b ota_t1b t1b 0
-vt2a ota_t2a t2a 0
-vt2b ota_t2b t2b 0
-vt3a ota_t3a t3a 0
-vt3b ota_t3b t3b 0
-vt4a ota_t4a t4a 0
-vt4b ota_t4b t4b 0
-vt5a ota_t5a t5a 0
-vt5b ota_t5b t5b 0
-xota vref vref op on ota_tba ota_tbb ota_tha ota_thb ota_t0a ota_t0b ota_t1a ota_t1b ota_t2a ota_t2b
-+ ota_t3a ota_t3b ota_t4a ota_t4b ota_t5a ota_t5b ibo vdd 0 ota
+xtail tb th t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 h ireft vdd 0 ota_tail
+vtb ota_tb tb 0
+vth ota_th th 0
+vt0 ota_t0 t0 0
+vt1 ota_t1 t1 0
+vt2 ota_t2 t2 0
+vt3 ota_t3 t3 0
+vt4 ota_t4 t4 0
+vt5 ota_t5 t5 0
+xota vref vref op on ota_tb ota_th ota_t0 ota_t1 ota_t2 ota_t3 ota_t4 ota_t5 ibo vdd 0 ota
 ron on onx 100
 von onx 0 {vdd/2}
 
@@ -112,8 +103,7 @@ while c < 64
   alterparam half = 0
   reset
   op
-  let total = i(vtba) + i(vtbb) + i(vtha) + i(vthb) + i(vt0a) + i(vt0b) + i(vt1a) + i(vt1b)
-  let total = total + i(vt2a) + i(vt2b) + i(vt3a) + i(vt3b) + i(vt4a) + i(vt4b) + i(vt5a) + i(vt5b)
+  let total = i(vtb) + i(vth) + i(vt0) + i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(vt5)
   if c = 0
     set tailfirst = "$&total"
   else
@@ -140,8 +130,7 @@ alterparam code = 63
 alterparam half = 1
 reset
 op
-let total = i(vtba) + i(vtbb) + i(vtha) + i(vthb) + i(vt0a) + i(vt0b) + i(vt1a) + i(vt1b)
-let total = total + i(vt2a) + i(vt2b) + i(vt3a) + i(vt3b) + i(vt4a) + i(vt4b) + i(vt5a) + i(vt5b)
+let total = i(vtb) + i(vth) + i(vt0) + i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(vt5)
 let tailhalf = (total - $tailprev)/$tailmean
 echo "tail_half_step_lsb = $&tailhalf"
 

@@ -45,8 +45,8 @@ rz zsrc inp 100 noisy=0
 cz inp 0 0.5p
 
 * OTA UNDER TEST
-xtail tba tbb tha thb t0a t0b t1a t1b t2a t2b t3a t3b t4a t4b t5a t5b d0 d1 d2 d3 d4 d5 h ireft vddtail 0 ota_tail
-xota inp vref op on tba tbb tha thb t0a t0b t1a t1b t2a t2b t3a t3b t4a t4b t5a t5b ibo vddota 0 ota
+xtail tb th t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 h ireft vddtail 0 ota_tail
+xota inp vref op on tb th t0 t1 t2 t3 t4 t5 ibo vddota 0 ota
 ron on onx 100 noisy=0
 von onx 0 {onlevel}
 
@@ -68,7 +68,7 @@ foreach c 0 19 63
   echo "inp_cap_code{$c}_pf = $&cin"
 
 * FUNDAMENTAL AT TWO LEVELS
-  save i(von) v(tba) v(tbb) v(t0a) v(t0b) v(t1a) v(t1b) v(t2a) v(t2b) v(t3a) v(t3b) v(t4a) v(t4b) v(t5a) v(t5b)
+  save i(von) v(tb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
   tran 2n 8u 4u 2n
   linearize i(von)
   let iw = -i(von)
@@ -80,16 +80,14 @@ foreach c 0 19 63
   set gsmall = "$&gsmall"
   alterparam amp = 0.22
   reset
-  save i(von) v(tba) v(tbb) v(t0a) v(t0b) v(t1a) v(t1b) v(t2a) v(t2b) v(t3a) v(t3b) v(t4a) v(t4b) v(t5a) v(t5b)
+  save i(von) v(tb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
   tran 2n 8u 4u 2n
-  let lo = vecmin(v(tba))
-  let lo = vecmin(v(tbb)) < lo ? vecmin(v(tbb)) : lo
+  let lo = vecmin(v(tb))
   let k = 0
   foreach pair t0 t1 t2 t3 t4 t5
     let on = floor($c/2^k) - 2*floor($c/2^(k+1))
     if on > 0
-      let lo = vecmin(v({$pair}a)) < lo ? vecmin(v({$pair}a)) : lo
-      let lo = vecmin(v({$pair}b)) < lo ? vecmin(v({$pair}b)) : lo
+      let lo = vecmin(v($pair)) < lo ? vecmin(v($pair)) : lo
     end
     let k = k + 1
   end

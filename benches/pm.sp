@@ -26,9 +26,9 @@ vtone TONE 0 0
 
 * BLOCKS
 xbias IREF IREFT IBF IBO IBT VREF PRE VDD 0 bias
-xtail TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B D0 D1 D2 D3 D4 D5 H IREFT VDD 0 ota_tail
+xtail TB TH T0 T1 T2 T3 T4 T5 D0 D1 D2 D3 D4 D5 H IREFT VDD 0 ota_tail
 xtone W TONE TONE TONE TONE TONE TONE TONE TONE TONE TONE TONE TONE TONE TONE TEN IBT VDD 0 tone_dac
-xcore W Z X XN WA WG TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO PRE VDD 0 core
+xcore W Z X XN WA WG TB TH T0 T1 T2 T3 T4 T5 VREF IBF IBO PRE VDD 0 core
 
 * LOADS
 rmix W 0 200k

@@ -1,11 +1,11 @@
-.subckt core W Z X XN WA WG TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B VREF IBF IBO PRE VDD VSS
+.subckt core W Z X XN WA WG TB TH T0 T1 T2 T3 T4 T5 VREF IBF IBO PRE VDD VSS
 
 * FTFN
 xftfn Y X XN W WA WG Z IBF PRE VDD VSS ftfn
 
 * OTA
 * O+ ends on its own load inside the OTA.
-xota Z VREF op Y TBA TBB THA THB T0A T0B T1A T1B T2A T2B T3A T3B T4A T4B T5A T5B IBO VDD VSS ota
+xota Z VREF op Y TB TH T0 T1 T2 T3 T4 T5 IBO VDD VSS ota
 
 * FILTER PASSIVES
 xr X Z VSS sky130_fd_pr__res_high_po w=2 l=122

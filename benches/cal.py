@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -24,7 +22,6 @@ LIMIT = 48e-6
 CLOCK = 125e-9
 STOP = RELEASE + LIMIT + 4e-6
 F_TARGET = 1e6
-
 
 def fixture(vdd, ramp):
     """The top with its bench loads, supply and reference current."""
@@ -49,13 +46,11 @@ cmix in 0 1p
 cload z 0 0.5p
 """
 
-
 def static_inputs(vdd, code, half):
     """Fixed digital levels for the small-signal runs, each through a driver's resistance."""
     levels = {pin: vdd * (code >> i & 1) for i, pin in enumerate(CODE_PINS)}
     levels |= {"h": vdd * half, "ten": 0, "cen": 0, "pre": 0, "clk": 0, **{pin: 0 for pin in TONE_PINS}}
     return "\n".join(f"vs_{pin} s_{pin} 0 {level}\nrs_{pin} s_{pin} {pin} 500" for pin, level in levels.items())
-
 
 def calibration_deck(vdd):
     outputs = ["done", "pre", "cen", "ten", "h", *reversed(CODE_PINS), *reversed(TONE_PINS)]
@@ -92,13 +87,12 @@ wrdata calibration.txt v(z) v(xdut.x) v(xdut.xcore.y) v(done) v(h) {" ".join(f"v
 .end
 """
 
-
 def small_signal_deck(vdd, code, half, amplitude=0.0, frequency=F_TARGET):
     """.ac at a fixed code; with an amplitude, also .noise at 1 MHz and a sine for THD."""
     later = f"""
-noise v(z) iin lin 3 0.99meg 1.01meg
+noise v(z) iin lin 1 {F_TARGET} {F_TARGET} 1
 setplot noise1
-wrdata noise.txt inoise_spectrum
+print all > noise_parts.txt
 tran 2n {30 / frequency} {10 / frequency} 2n
 wrdata distortion.txt v(z)
 """ if amplitude else ""
@@ -119,7 +113,6 @@ wrdata response.txt zt
 .end
 """
 
-
 def simulate(name, deck):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / f"{name}.sp"
@@ -133,11 +126,9 @@ def simulate(name, deck):
         raise SystemExit(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
     return folder, log
 
-
 def response(folder):
     data = measure.read_wrdata(folder / "response.txt", ["frequency", "zt"])
     return data["frequency"], data["zt"]
-
 
 def main():
     if not LOGIC.is_file():
@@ -166,8 +157,7 @@ def main():
     folder, _ = simulate(held, small_signal_deck(vdd, code, half))
     f0, height = measure.peak(*response(folder))
     folder, _ = simulate(held, small_signal_deck(vdd, code, half, amplitude=0.1 / height, frequency=f0))
-    spectrum = measure.read_wrdata(folder / "noise.txt", ["frequency", "inoise_spectrum"])
-    noise = float(np.interp(F_TARGET, spectrum["frequency"], spectrum["inoise_spectrum"]))
+    noise = measure.noise_shares(measure.read_noise_summary(folder / "noise_parts.txt"))
     wave_z = measure.read_wrdata(folder / "distortion.txt", ["time", "v(z)"])
     thd = measure.thd_percent(wave_z["time"], wave_z["v(z)"], f0, periods=10)
     swing = 2 * measure.harmonics(wave_z["time"], wave_z["v(z)"], f0, count=1, periods=10)[0]
@@ -190,14 +180,13 @@ def main():
         "f0_khz": f0 / 1e3,
         "f0_err_pct": 100 * (f0 / F_TARGET - 1),
         "peak_kohm": height / 1e3,
-        "noise_pa": noise * 1e12,
+        **noise,
         "thd_pct": thd,
         "thd_swing_mvpp": swing * 1e3,
         "f0_pretrim_err_pct": 100 * (f0_pretrim / F_TARGET - 1),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
     main()

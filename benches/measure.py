@@ -158,3 +158,73 @@ def mean_supply_current(time, source_current, start, stop):
     if inside.sum() < 3 or stop <= start:
         raise MeasureError("the window holds fewer than three points")
     return float(-np.trapezoid(source_current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+
+# NOISE SUMMARY
+NOISE_GROUPS = [
+    ("bias", ("xdut.xtail.xref.", "xdut.xcore.xftfn.xbias.", "xdut.xbias.")),
+    ("ota", ("xdut.xcore.xota.", "xdut.xtail.")),
+    ("cf", ("xdut.xcore.xftfn.xcf.",)),
+    ("follower", ("xdut.xcore.xftfn.xvf.", "xdut.xcore.xrlead.")),
+    ("r", ("xdut.xcore.xr.",)),
+    ("source", ("rmix",)),
+]
+PART_SUFFIXES = ("_thermal", "_1overf")
+
+
+def read_noise_summary(path):
+    """Each element's output noise (V/rtHz) from a one-point `print all` of ngspice's noise1 plot, with the totals."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals or not name.strip():
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path} has no {name}")
+    if values["inoise_spectrum"] <= 0 or values["onoise_spectrum"] <= 0:
+        raise MeasureError(f"{path}: the noise totals must be positive")
+
+    names = set(values)
+
+    # An element's parts (a MOS's .id or .1overf, a resistor's _thermal) follow its own total.
+    totals = {}
+    for name, value in values.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        owner = name.rsplit(".", 1)[0]
+        if owner != name and owner in names:
+            continue
+        if any(name.endswith(end) and name[:-len(end)] in names for end in PART_SUFFIXES):
+            continue
+        element = name[len("onoise.m."):] if name.startswith(("onoise.m.", "onoise_r.")) else name[len("onoise_"):]
+        totals[element] = value
+    if not totals:
+        raise MeasureError(f"{path} lists no element")
+    return {"frequency": values["frequency"], "input": values["inoise_spectrum"],
+            "output": values["onoise_spectrum"], "elements": totals}
+
+
+def noise_shares(summary, tolerance=0.01):
+    """Input-referred noise in pA/rtHz in all and by block, from read_noise_summary's result."""
+    gain = summary["output"] / summary["input"]
+    power = dict.fromkeys([group for group, _ in NOISE_GROUPS] + ["other"], 0.0)
+    for element, value in summary["elements"].items():
+        group = next((group for group, prefixes in NOISE_GROUPS if element.startswith(prefixes)), "other")
+        power[group] += value * value
+    total = math.sqrt(sum(power.values()))
+    if abs(total / summary["output"] - 1) > tolerance:
+        raise MeasureError(f"the elements sum to {total:.4g} V/rtHz against the total {summary['output']:.4g}")
+    shares = {"noise_pa": summary["input"] * 1e12}
+    shares |= {f"noise_{group}_pa": math.sqrt(value) / gain * 1e12 for group, value in power.items()}
+    return shares

@@ -149,3 +149,43 @@ def test_read_wrdata_refuses_bad_files(name):
 def test_read_wrdata_refuses_missing_column():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / "response_good.txt", ["frequency", "v(z)"])
+
+
+# NOISE SUMMARY
+def test_noise_shares_of_known_summary():
+    shares = measure.noise_shares(measure.read_noise_summary(CASES / "noise_summary_good.txt"))
+    expected = {"noise_pa": 2.9428, "noise_ota_pa": 2.5, "noise_cf_pa": 1.0, "noise_follower_pa": 0.5,
+                "noise_bias_pa": 0.5, "noise_r_pa": 0.9, "noise_source_pa": 0.3, "noise_other_pa": 0.1}
+    assert shares == pytest.approx(expected, rel=1e-4)
+
+
+def test_noise_parts_are_not_counted_twice():
+    summary = measure.read_noise_summary(CASES / "noise_summary_good.txt")
+    assert set(summary["elements"]) == {
+        "xdut.xcore.xota.xna_base_1.msky130_fd_pr__nfet_01v8", "xdut.xcore.xota.xrsa_base.rbody",
+        "xdut.xcore.xota.xrsa_base.rhead", "xdut.xcore.xftfn.xcf.xmpz.msky130_fd_pr__pfet_01v8",
+        "xdut.xcore.xftfn.xvf.xmn1.msky130_fd_pr__nfet_01v8", "xdut.xtail.xref.xmin.msky130_fd_pr__nfet_01v8",
+        "xdut.xbias.xrf1.rbody", "xdut.xcore.xr.rbody", "rmix", "rsup"}
+
+
+def test_noise_summary_that_does_not_add_up_fails(tmp_path):
+    text = (CASES / "noise_summary_good.txt").read_text()
+    path = tmp_path / "noise_parts.txt"
+    path.write_text(text.replace("onoise_spectrum = 5.8855755878e-08", "onoise_spectrum = 1.1771151176e-07"))
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(measure.read_noise_summary(path))
+
+
+def test_noise_summary_without_total_fails(tmp_path):
+    text = (CASES / "noise_summary_good.txt").read_text()
+    path = tmp_path / "noise_parts.txt"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("onoise_spectrum")))
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_summary(path)
+
+
+def test_garbled_or_missing_noise_summary_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_summary(CASES / "noise_summary_garbled.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_summary(tmp_path / "absent.txt")

@@ -157,7 +157,8 @@ def main():
     folder, _ = simulate(held, small_signal_deck(vdd, code, half))
     f0, height = measure.peak(*response(folder))
     folder, _ = simulate(held, small_signal_deck(vdd, code, half, amplitude=0.1 / height, frequency=f0))
-    noise = measure.noise_shares(measure.read_noise_summary(folder / "noise_parts.txt"))
+    core = measure.read_flat_cell(os.environ["SIGNOFF_NETLIST"], "core")
+    noise = measure.noise_shares(measure.read_noise_summary(folder / "noise_parts.txt"), core=core)
     wave_z = measure.read_wrdata(folder / "distortion.txt", ["time", "v(z)"])
     thd = measure.thd_percent(wave_z["time"], wave_z["v(z)"], f0, periods=10)
     swing = 2 * measure.harmonics(wave_z["time"], wave_z["v(z)"], f0, count=1, periods=10)[0]

@@ -172,6 +172,12 @@ NOISE_GROUPS = [
 ]
 PART_SUFFIXES = ("_thermal", "_1overf")
 
+# An extracted core is flat and its devices are renumbered, so each device takes the block of its
+# nets instead, and a resistor strip that meets only unnamed joints takes the block of its chain's ends.
+CORE_INSTANCE = "xdut.xcore."
+NET_GROUPS = [("cf", "xftfn_xcf_"), ("follower", "xftfn_xvf_"), ("bias", "xftfn_xbias_"), ("ota", "xota_")]
+NAMED_NETS = {"y": None, "yc": "follower", "op": "ota"}
+
 
 def read_noise_summary(path):
     """Each element's output noise (V/rtHz) from a one-point `print all` of ngspice's noise1 plot, with the totals."""
@@ -215,13 +221,104 @@ def read_noise_summary(path):
             "output": values["onoise_spectrum"], "elements": totals}
 
 
-def noise_shares(summary, tolerance=0.01):
-    """Input-referred noise in pA/rtHz in all and by block, from read_noise_summary's result."""
+def read_flat_cell(path, cell):
+    """Devices of one flat subcircuit in a SPICE file: instance name (lower case) to (model, nets), and the ports.
+
+    None when the subcircuit holds instances of other subcircuits, as a schematic does."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, ports, inside = {}, None, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, ports = True, [word.lower() for word in words[2:] if "=" not in word]
+        elif inside and keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword[0] in "xm":
+            model = next((i for i, word in enumerate(words) if "sky130_fd_pr__" in word.lower()), None)
+            if model is None:
+                return None
+            devices[keyword] = (words[model].lower(), [word.lower() for word in words[1:model]])
+    if ports is None:
+        raise MeasureError(f"{path} has no subcircuit {cell}")
+    return devices, ports
+
+
+def extracted_groups(devices, ports):
+    """Block of each device of a flat extracted core, by its nets."""
+    def net_group(net):
+        if net in NAMED_NETS:
+            return NAMED_NETS[net]
+        return next((group for group, prefix in NET_GROUPS if net.startswith(prefix)), None)
+
+    def joints(name):
+        return [net for net in devices[name][1] if net not in ports and net not in NAMED_NETS and not net_group(net)]
+
+    groups = {}
+    for name, (_, nets) in devices.items():
+        found = [net_group(net) for net in nets if net_group(net)]
+        if found:
+            groups[name] = found[0]
+
+    # through unnamed nets from a device whose block is known
+    users = {}
+    for name in devices:
+        for net in joints(name):
+            users.setdefault(net, []).append(name)
+    changed = True
+    while changed:
+        changed = False
+        for name in devices:
+            if name in groups:
+                continue
+            found = [groups[other] for net in joints(name) for other in users[net] if other in groups]
+            if found:
+                groups[name], changed = found[0], True
+
+    # resistor chains between ports only
+    for name, (model, nets) in devices.items():
+        if name in groups or "res_" not in model:
+            continue
+        chain, todo, ends = set(), [name], set()
+        while todo:
+            device = todo.pop()
+            if device in chain:
+                continue
+            chain.add(device)
+            ends |= {net for net in devices[device][1][:2] if net in ports or net in NAMED_NETS}
+            todo += [other for net in joints(device) for other in users[net] if "res_" in devices[other][0]]
+        group = "follower" if "y" in ends else "r" if ends == {"x", "z"} else "other"
+        groups |= dict.fromkeys(chain, group)
+    return {name: groups.get(name, "other") for name in devices}
+
+
+def noise_shares(summary, tolerance=0.01, core=None):
+    """Input-referred noise in pA/rtHz in all and by block, from read_noise_summary's result.
+
+    core is the flat extracted core's (devices, ports) from read_flat_cell, when it is drawn."""
     gain = summary["output"] / summary["input"]
     power = dict.fromkeys([group for group, _ in NOISE_GROUPS] + ["other"], 0.0)
+    drawn = extracted_groups(*core) if core else {}
+    if core and not drawn:
+        raise MeasureError("the extracted core has no device")
     for element, value in summary["elements"].items():
-        group = next((group for group, prefixes in NOISE_GROUPS if element.startswith(prefixes)), "other")
-        power[group] += value * value
+        group = next((group for group, prefixes in NOISE_GROUPS if element.startswith(prefixes)), None)
+        if group is None and drawn and element.startswith(CORE_INSTANCE):
+            device = element[len(CORE_INSTANCE):].split(".")[0]
+            if device not in drawn:
+                raise MeasureError(f"{element} is not a device of the extracted core")
+            group = drawn[device]
+        power[group or "other"] += value * value
     total = math.sqrt(sum(power.values()))
     if abs(total / summary["output"] - 1) > tolerance:
         raise MeasureError(f"the elements sum to {total:.4g} V/rtHz against the total {summary['output']:.4g}")

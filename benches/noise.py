@@ -32,7 +32,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder, _ = cal.simulate("noise", noise_deck(vdd, RESET_CODE, 0))
     parts = measure.read_noise_summary(folder / "noise_parts.txt")
-    for name, value in measure.noise_shares(parts).items():
+    core = measure.read_flat_cell(os.environ["SIGNOFF_NETLIST"], "core")
+    for name, value in measure.noise_shares(parts, core=core).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -189,3 +189,36 @@ def test_garbled_or_missing_noise_summary_fails(tmp_path):
         measure.read_noise_summary(CASES / "noise_summary_garbled.txt")
     with pytest.raises(measure.MeasureError):
         measure.read_noise_summary(tmp_path / "absent.txt")
+
+
+def test_extracted_core_devices_take_their_nets_block():
+    devices, ports = measure.read_flat_cell(CASES / "extracted_core_small.spice", "core")
+    groups = measure.extracted_groups(devices, ports)
+    assert groups == {"x0": "ota", "x1": "ota", "x2": "ota", "x3": "r", "x4": "r", "x5": "follower",
+                      "x6": "cf", "x7": "follower", "x8": "follower", "x9": "other"}
+
+
+def test_noise_shares_on_extracted_core():
+    core = measure.read_flat_cell(CASES / "extracted_core_small.spice", "core")
+    summary = measure.read_noise_summary(CASES / "noise_summary_extracted.txt")
+    shares = measure.noise_shares(summary, core=core)
+    expected = {"noise_pa": 1.30096, "noise_ota_pa": 0.65, "noise_cf_pa": 0.8, "noise_follower_pa": 0.5,
+                "noise_bias_pa": 0.0, "noise_r_pa": 0.5, "noise_source_pa": 0.3, "noise_other_pa": 0.2}
+    assert shares == pytest.approx(expected, rel=1e-4, abs=1e-9)
+
+
+def test_extracted_element_missing_from_netlist_fails(tmp_path):
+    text = (CASES / "extracted_core_small.spice").read_text()
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X6 ")))
+    summary = measure.read_noise_summary(CASES / "noise_summary_extracted.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(summary, core=measure.read_flat_cell(path, "core"))
+
+
+def test_schematic_core_is_not_read_as_flat(tmp_path):
+    path = tmp_path / "core.sp"
+    path.write_text(".subckt core W Z VDD VSS\nxftfn Y X W Z VDD VSS ftfn\n.ends\n")
+    assert measure.read_flat_cell(path, "core") is None
+    with pytest.raises(measure.MeasureError):
+        measure.read_flat_cell(path, "other_cell")

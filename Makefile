@@ -2,7 +2,7 @@ CONFIG := signoff/anobiq.toml
 LOGIC := build/logic/cal_sar.vvp
 PYTHON ?= python3
 
-.PHONY: all logic tables calibrate test signoff check clean
+.PHONY: all logic tables calibrate test signoff check clean gds layout-plot
 
 all: logic
 
@@ -11,6 +11,20 @@ logic: $(LOGIC)
 $(LOGIC): rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_sar_cosim -o $@ $^
+
+# core layout from the block netlists
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl blocks/core.sp blocks/ftfn.sp blocks/ota.sp
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/gds/core.log 2>&1 || (tail -20 build/gds/core.log; false)
+	test -s $@
+
+layout-plot: build/gds/core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # gm/ID tables are committed; this remakes them from the kit
 tables:

@@ -26,6 +26,7 @@ set track_half [um 0.17]
 set track_gap [um 1.0]
 set trunk_pitch [um 0.8]
 set stub_half [um 0.13]
+set m2_half [um 0.14]
 set m4_half [um 0.17]
 set ports {W Z X XN WA WG TB TH T0 T1 T2 T3 T4 T5 VREF IBF IBO PRE VDD VSS}
 set probes {Y yc}
@@ -466,7 +467,7 @@ foreach group [list $misc_p] {
     foreach row [packed_rows $group] {lappend rows [list $row VDD]}
 }
 lappend rows {*}$matched_p
-foreach row [packed_rows $caps] {lappend rows [list $row VSS]}
+foreach row [packed_rows $caps] {lappend rows [list $row MIM]}
 
 # PLACEMENT ACROSS
 # Rows of NMOS whose body is not VSS sit in their own deep n-well, with an
@@ -481,8 +482,10 @@ set row_margins {}
 set index 0
 foreach entry $rows {
     lassign $entry row body
-    set isolated [expr {$body ne "VSS" && $body ne "VDD"}]
+    set isolated [expr {$body ni {VSS VDD MIM}}]
     set margin [expr {$isolated ? $ring_inner + $ring_width + $well_clear : 0}]
+    # MIM bottom plates keep 1.2 um from other metal3 (capm.2b)
+    if {$body eq "MIM"} {set margin [um 1.2]}
     set x $margin
     set height 0
     set placed {}
@@ -553,6 +556,7 @@ proc assign_tracks {zone_pins} {
     set order {}
     dict for {net span} $spans {
         lassign $span lo hi
+        set lo [expr {$lo - [um 0.2]}]
         if {[dict exists $trunk_x $net]} {set lo [expr {[dict get $trunk_x $net] - [um 0.2]}]}
         set hi [expr {max($hi + [um 0.2], $lo + [um 1.2])}]
         lappend order [list $net $lo $hi]
@@ -685,7 +689,7 @@ foreach pin [concat {*}[dict values $zones]] {
     set sign [expr {$side eq "up" ? 1 : -1}]
     paint_box metal1 [expr {$x - $stub_half}] $py [expr {$x + $stub_half}] [expr {$edge + $sign * ($v1 + [um 0.03])}]
     paint_box via1 [expr {$x - $v1}] [expr {$edge - $v1}] [expr {$x + $v1}] [expr {$edge + $v1}]
-    paint_box metal2 [expr {$x - $stub_half}] [expr {$edge - $sign * ($v1 + [um 0.03])}] [expr {$x + $stub_half}] [expr {$ty + $sign * $m2_end}]
+    paint_box metal2 [expr {$x - $m2_half}] [expr {$edge - $sign * ($v1 + [um 0.03])}] [expr {$x + $m2_half}] [expr {$ty + $sign * $m2_end}]
     paint_box via2 [expr {$x - $v2}] [expr {$ty - $v2}] [expr {$x + $v2}] [expr {$ty + $v2}]
 }
 
@@ -708,7 +712,8 @@ dict for {c zones_here} $tracks_of {
 foreach net $trunks {
     set x [dict get $trunk_x $net]
     set ys [lsort -integer [dict get $trunk_span $net]]
-    paint_box metal4 [expr {$x - $m4_half}] [expr {[lindex $ys 0] - $m4_half}] [expr {$x + $m4_half}] [expr {[lindex $ys end] + $m4_half}]
+    set top [expr {max([lindex $ys end] + $m4_half, [lindex $ys 0] + [um 1])}]
+    paint_box metal4 [expr {$x - $m4_half}] [expr {[lindex $ys 0] - $m4_half}] [expr {$x + $m4_half}] $top
     if {$net in $ports || $net in $probes} {
         set y [lindex $ys 0]
         box [expr {$x - $m4_half}] [expr {$y - $m4_half}] [expr {$x + $m4_half}] [expr {$y + $m4_half}]

@@ -445,29 +445,34 @@ foreach device $devices {
     }
 }
 
+# OTA at the bottom, then the FTFN, its resistors and the MIM rows on top
 set rows {}
-set matched_p {}
+set ota_n {}
+set ota_p {}
+set ota_misc_n {}
+set ota_misc_p {}
 dict for {key items} $matched {
+    set kind [dict get [lindex $items 0] kind]
     if {[llength $items] < 4} {
-        if {[dict get [lindex $items 0] kind] eq "pfet"} {lappend misc_p {*}$items} else {lappend misc_n {*}$items}
+        if {$kind eq "pfet"} {lappend ota_misc_p {*}$items} else {lappend ota_misc_n {*}$items}
         continue
     }
     foreach row [centroid_rows $items] {
-        if {[dict get [lindex $items 0] kind] eq "pfet"} {
-            lappend matched_p [list $row [lindex $key 4]]
+        if {$kind eq "pfet"} {
+            lappend ota_p [list $row [lindex $key 4]]
         } else {
-            lappend rows [list $row [lindex $key 4]]
+            lappend ota_n [list $row [lindex $key 4]]
         }
     }
 }
-foreach group [list $misc_n $ota_res $res] {
-    foreach row [packed_rows $group] {lappend rows [list $row VSS]}
+lappend rows {*}$ota_n
+foreach {group body} [list $ota_misc_n VSS $ota_res VSS $ota_misc_p VDD] {
+    foreach row [packed_rows $group] {lappend rows [list $row $body]}
 }
-foreach group [list $misc_p] {
-    foreach row [packed_rows $group] {lappend rows [list $row VDD]}
+lappend rows {*}$ota_p
+foreach {group body} [list $misc_n VSS $misc_p VDD $res VSS $caps MIM] {
+    foreach row [packed_rows $group] {lappend rows [list $row $body]}
 }
-lappend rows {*}$matched_p
-foreach row [packed_rows $caps] {lappend rows [list $row MIM]}
 
 # PLACEMENT ACROSS
 # Rows of NMOS whose body is not VSS sit in their own deep n-well, with an
@@ -517,7 +522,7 @@ set row_count $index
 # CHANNELS
 # Channel c lies under row c. Its lower zone takes the gates and strip ends of
 # row c-1 and its upper zone the sources, drains and bodies of row c. A net
-# seen in more than one zone, or labelled, runs to its trunk on the left.
+# seen in more than one zone, or labelled, has a vertical trunk.
 set zones [dict create]
 foreach pin $pins {
     lassign $pin row net side
@@ -525,20 +530,58 @@ foreach pin $pins {
     dict lappend zones $zone $pin
     dict set seen $net $zone 1
 }
+# Nets that reach a MIM row have their trunks in a spine on the left, clear of
+# the plates' fourth metal. Every other trunk runs over the devices near its
+# own pins, in a lane that no other trunk uses over the same channels.
+set mim_nets {}
+foreach pin $pins {
+    lassign $pin row net
+    if {[lindex $rows $row 1] eq "MIM"} {dict set mim_nets $net 1}
+}
 set trunks {}
 dict for {net where} $seen {
     if {[dict size $where] > 1 || $net in $ports || $net in $probes} {lappend trunks $net}
 }
-set trunks [lsort $trunks]
-set spine [expr {[llength $trunks] * $trunk_pitch + [um 3]}]
-foreach net $trunks {
-    dict set trunk_x $net [expr {[lsearch $trunks $net] * $trunk_pitch + [um 1]}]
+set spine_nets [lsort [lmap net $trunks {expr {[dict exists $mim_nets $net] ? $net : [continue]}}]]
+set spine [expr {([llength $spine_nets] + 3) * $trunk_pitch}]
+set lanes {}
+foreach net $spine_nets {
+    set lane [expr {[lsearch $spine_nets $net] + 1}]
+    dict set trunk_x $net [expr {$lane * $trunk_pitch}]
 }
 dict for {zone members} $zones {
     dict set zones $zone [lmap pin $members {
         lset pin 4 [expr {[lindex $pin 4] + $spine}]
         lset pin 5 [expr {[lindex $pin 5] + $spine}]
     }]
+}
+foreach net $trunks {
+    if {[dict exists $trunk_x $net]} continue
+    set xs {}
+    set channels {}
+    dict for {zone members} $zones {
+        foreach pin $members {
+            if {[lindex $pin 1] ne $net} continue
+            lappend xs [expr {([lindex $pin 4] + [lindex $pin 5]) / 2}]
+            lappend channels [lindex $zone 0]
+        }
+    }
+    set xs [lsort -integer $xs]
+    set home [expr {round(double([lindex $xs [expr {[llength $xs] / 2}]]) / $trunk_pitch)}]
+    set low [tcl::mathfunc::min {*}$channels]
+    set high [tcl::mathfunc::max {*}$channels]
+    for {set step 0} {$step < 1000} {incr step} {
+        set lane [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$lane * $trunk_pitch < $spine} continue
+        set free 1
+        foreach used [dict get [dict merge [dict create $lane {}] $lanes] $lane] {
+            lassign $used a b
+            if {$a <= $high && $b >= $low} {set free 0}
+        }
+        if {$free} break
+    }
+    dict lappend lanes $lane [list $low $high]
+    dict set trunk_x $net [expr {$lane * $trunk_pitch}]
 }
 
 proc assign_tracks {zone_pins} {
@@ -556,8 +599,12 @@ proc assign_tracks {zone_pins} {
     set order {}
     dict for {net span} $spans {
         lassign $span lo hi
+        if {[dict exists $trunk_x $net]} {
+            set x [dict get $trunk_x $net]
+            set lo [expr {min($lo, $x)}]
+            set hi [expr {max($hi, $x)}]
+        }
         set lo [expr {$lo - [um 0.2]}]
-        if {[dict exists $trunk_x $net]} {set lo [expr {[dict get $trunk_x $net] - [um 0.2]}]}
         set hi [expr {max($hi + [um 0.2], $lo + [um 1.2])}]
         lappend order [list $net $lo $hi]
     }

@@ -421,7 +421,6 @@ proc item_links {item} {
 }
 
 # ROWS
-set ota_mos {}
 set misc_n {}
 set misc_p {}
 set ota_res {}
@@ -434,7 +433,7 @@ foreach device $devices {
         lappend caps {*}[cap_items $device]
     } elseif {[string match *res_* $model]} {
         if {[string match xota.* $path]} {lappend ota_res [res_item $device]} else {lappend res [res_item $device]}
-    } elseif {[string match xota.* $path]} {
+    } elseif {[string match xota.* $path] || ([string match *nfet* $model] && [lindex [dict get $device nets] 3] ne "VSS")} {
         set params [dict get $device params]
         set key [list $model [dict get $params w] [dict get $params l] [dict get $params nf] [lindex [dict get $device nets] 3]]
         dict lappend matched $key {*}[mos_item $device [dict get $params nf]]
@@ -453,7 +452,7 @@ set ota_misc_n {}
 set ota_misc_p {}
 dict for {key items} $matched {
     set kind [dict get [lindex $items 0] kind]
-    if {[llength $items] < 4} {
+    if {[llength $items] < 4 && [lindex $key 4] in {VSS VDD}} {
         if {$kind eq "pfet"} {lappend ota_misc_p {*}$items} else {lappend ota_misc_n {*}$items}
         continue
     }

@@ -1,6 +1,7 @@
 CONFIG := signoff/anobiq.toml
 LOGIC := build/logic/cal_sar.vvp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all logic tables calibrate test signoff check clean gds layout-plot
 

@@ -108,7 +108,7 @@ proc mos_item {device fingers} {
     lassign [dict get $device nets] drain gate source body
     set kind [expr {[string match *pfet* [dict get $device model]] ? "pfet" : "nfet"}]
     set item [dict create kind $kind path [dict get $device path] \
-        gen [dict get $device model] w [format %.3f [expr {double($w) / $fingers}]] \
+        gen [dict get $device model] w [format %.3f [expr {round(200.0 * $w / $fingers) / 200.0}]] \
         l [dict get $params l] nf $fingers nets [list $drain $gate $source $body]]
     # Under L = 0.26 the generator puts every other gate contact below the
     # channel, where the drain and source stubs leave, so each finger is drawn
@@ -482,7 +482,6 @@ set well_clear [um 4.6]
 set placements {}
 set pins {}
 set row_heights {}
-set row_margins {}
 set index 0
 foreach entry $rows {
     lassign $entry row body
@@ -507,8 +506,6 @@ foreach entry $rows {
         set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
     if {$isolated} {
-        set ring_x [expr {$x - $device_gap + $ring_inner}]
-        set ring_y [expr {$margin + $height + $ring_inner}]
         set left [expr {$well_clear + $ring_width / 2}]
         lappend pins [list $index VDD down m1 [expr {$left - $stub_half}] [expr {$left + $stub_half}] [expr {$well_clear + $ring_width}]]
     }
@@ -712,21 +709,21 @@ set v2 [um 0.14]
 set v3 [um 0.16]
 set m2_end [um 0.185]
 foreach pin [concat {*}[dict values $zones]] {
-    lassign $pin row net side layer a c y
+    lassign $pin row net side layer x1 x2 y
     set oy [lindex $row_y $row]
-    set x [expr {($a + $c) / 2}]
+    set x [expr {($x1 + $x2) / 2}]
     set py [expr {$oy + $y}]
     if {$side eq "up"} {
-        set c [expr {$row + 1}]
+        set here [expr {$row + 1}]
         set zone low
         set edge [expr {$oy + [lindex $row_heights $row] + $via_offset}]
     } else {
-        set c $row
+        set here $row
         set zone high
         set edge [expr {$oy - $via_offset}]
     }
-    lassign [dict get $tracks_of $c $zone $net] t
-    set ty [track_y $c $zone $t]
+    lassign [dict get $tracks_of $here $zone $net] t
+    set ty [track_y $here $zone $t]
     if {$layer eq "m4"} {
         paint_box metal4 [expr {$x - $m4_half}] $py [expr {$x + $m4_half}] [expr {$ty + ($ty < $py ? -$m4_half : $m4_half)}]
         paint_box via3 [expr {$x - $v3}] [expr {$ty - $v3}] [expr {$x + $v3}] [expr {$ty + $v3}]

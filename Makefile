@@ -1,4 +1,5 @@
 CONFIG := signoff/anobiq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/cal_sar.vvp
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -32,14 +33,15 @@ tables:
 	$(PYTHON) tables/make_gmid.py
 
 # whole circuit calibrating at tt: held code, f0 and calibration time
-calibrate: logic
+calibrate: logic gds
 	signoff sim $(CONFIG) cal --corner tt
 
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	signoff run $(CONFIG)
+# every configuration in signoff/, whole; a FAIL or ERROR stops make
+signoff: logic gds
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "signoff/pending:"

@@ -1,6 +1,20 @@
 .subckt ftfn Y X XN W WA WG Z IBF PRE VDD VSS
 
-* BIAS
+xbias IBF PRE vbn vbnu vbpd vcn vcp vbc vr VDD VSS ftfn_bias
+xvf Y X XN IBF vbnu vbpd vcn vcp VDD VSS ftfn_follower
+xcf W WA WG Z vr vbnu vbn vbpd vbc VDD VSS ftfn_current
+
+* WIRE ESTIMATES
+cw_x X VSS 50f  $ wire estimate
+cw_y Y VSS 30f  $ wire estimate
+cw_vbpd vbpd VSS 50f  $ wire estimate, gate line across the block
+cw_vbn vbn VSS 50f  $ wire estimate, gate line across the block
+.ends
+
+
+.subckt ftfn_bias IBF PRE VBN VBNU VBPD VCN VCP VBC VR VDD VSS
+
+* REFERENCE DIODES
 xmpb IBF IBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmps1 vbn0 IBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnr vbn0 vbn0 snr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -15,14 +29,14 @@ xrpd spd VDD VDD sky130_fd_pr__res_high_po w=1 l=245
 
 * bias filters
 * Unfiltered, the bias diodes put about 20 pA/rtHz on Z at 1 MHz, so the gate lines of the W, Z and fold sources are low-passed.
-xrfnu vbnu0 vbnu VSS sky130_fd_pr__res_high_po w=1 l=921.9
-xrfpd vbpd0 vbpd VSS sky130_fd_pr__res_high_po w=1 l=3076
-xrfn vbn0 vbn VSS sky130_fd_pr__res_high_po w=1 l=3076
-xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcbnu vbnu VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbpd VDD vbpd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xccp VDD vcp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrfnu vbnu0 VBNU VSS sky130_fd_pr__res_high_po w=1 l=921.9
+xrfpd vbpd0 VBPD VSS sky130_fd_pr__res_high_po w=1 l=3076
+xrfn vbn0 VBN VSS sky130_fd_pr__res_high_po w=1 l=3076
+xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcbnu VBNU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbpd VDD VBPD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp VDD VCP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * precharge bypass
 * The filters settle in about 30 us on their own, so PRE shorts them at power-up and through the quiet wait.
@@ -32,54 +46,58 @@ xmpre1 preb PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmnre1 preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpre2 pret preb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnre2 pret preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsnu_n vbnu0 pret vbnu VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnu_p vbnu0 preb vbnu vbnu sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspd_n vbpd0 pret vbpd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xspd_p vbpd0 preb vbpd vbpd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn_n vbn0 pret vbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn_p vbn0 preb vbn vbn sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnu_n vbnu0 pret VBNU VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnu_p vbnu0 preb VBNU VBNU sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspd_n vbpd0 pret VBPD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspd_p vbpd0 preb VBPD VBPD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn_n vbn0 pret VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn_p vbn0 preb VBN VBN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gates
-xmps3 vcn vbpd sps3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmps3 VCN VBPD sps3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrps3 sps3 VDD VDD sky130_fd_pr__res_high_po w=1 l=306.5
-xmncn vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmncn VCN VCN scn VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrcn scn VSS VSS sky130_fd_pr__res_high_po w=1 l=614.2
-xmncp vcp vbnu VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmpcp vcp vcp scp VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmncp VCP VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmpcp VCP VCP scp VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrcp scp VDD VDD sky130_fd_pr__res_high_po w=1 l=614.2
-xmncb vbc vbnu VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmpcb vbc vbc scb VDD sky130_fd_pr__pfet_01v8 w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmncb VBC VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmpcb VBC VBC scb VDD sky130_fd_pr__pfet_01v8 w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xrcb scb VDD VDD sky130_fd_pr__res_high_po w=1 l=614.2
-xccb vbc VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccb VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * W reference, 0.4 VDD
 * W follows VDD rather than a resistor drop, so WG keeps room under the amplifier load at 1.62 V.
 xrrt VDD vrr VSS sky130_fd_pr__res_high_po w=1 l=737.3
 xrrb vrr VSS VSS sky130_fd_pr__res_high_po w=1 l=491.1
-xrrf vrr vr VSS sky130_fd_pr__res_high_po w=1 l=306.5
-xcrf vr VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrrf vrr VR VSS sky130_fd_pr__res_high_po w=1 l=306.5
+xcrf VR VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+.ends
+
+
+.subckt ftfn_follower Y X XN IBF VBNU VBPD VCN VCP VDD VSS
 
 * FOLLOWER INPUT PAIRS
 * 5 uA a side in deep weak inversion, so the two pairs overlap at 1.62 V and -40 C
 xmn1 a2 Y tn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xmn2 a1 XN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xmnt tn vbnu VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnt tn VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * short PMOS for the lowest threshold
 xmp1 b2 Y tp VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xmp2 b1 XN tp VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xmpt tp vbpd spt VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpt tp VBPD spt VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrpt spt VDD VDD sky130_fd_pr__res_high_po w=1 l=60.37
 
 * FOLDED SUMMING STAGE
 * 8 uA sources with 0.2 to 0.25 V of degeneration for noise
-xmp3 a1 vbpd sp3 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp3 a1 VBPD sp3 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrp3 sp3 VDD VDD sky130_fd_pr__res_high_po w=1 l=75.75
-xmp4 a2 vbpd sp4 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp4 a2 VBPD sp4 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrp4 sp4 VDD VDD sky130_fd_pr__res_high_po w=1 l=75.75
-xmp5 ng vcp a1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp6 gn vcp a2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn5 ng vcn b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn6 gn vcn b2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp5 ng VCP a1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp6 gn VCP a2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn5 ng VCN b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn6 gn VCN b2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn3 b1 ng sn3 VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xrn3 sn3 VSS VSS sky130_fd_pr__res_high_po w=1 l=94.98
 xmn4 b2 ng sn4 VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
@@ -94,35 +112,36 @@ xmno X gn VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.
 xcc cz X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrz gn cz VSS sky130_fd_pr__res_high_po w=1 l=20.37
 
-* CURRENT FOLLOWER
+* WIRE ESTIMATES
+cw_b2 b2 VSS 20f  $ wire estimate
+cw_gn gn VSS 20f  $ wire estimate
+.ends
+
+
+.subckt ftfn_current W WA WG Z VR VBNU VBN VBPD VBC VDD VSS
+
 * regulation amplifier, about 10 MHz of bandwidth
-xma1 da vr ta VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xma1 da VR ta VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xma2 WA W ta VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xmat ta vbnu VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmat ta VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma3 da da VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xma4 WA da VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcwa WA VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * common-gate input at 11 uA and W sink at 7.5 uA, 0.3 V
 xmcg fold WG W VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xmnw W vbn snw VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnw W VBN snw VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrnw snw VSS VSS sky130_fd_pr__res_high_po w=1 l=121.9
 
 * folded cascode into Z
 * 20 uA source with 0.2 V, the most that fits under Z at its peak at slow_cold
-xmpf fold vbpd spf VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xmpf fold VBPD spf VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
 xrpf spf VDD VDD sky130_fd_pr__res_high_po w=1 l=29.6
-xmpc Z vbc fold VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=4 ad=17.4 as=17.4 pd=122.3 ps=122.3
-xmnz Z vbn snz VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc Z VBC fold VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=4 ad=17.4 as=17.4 pd=122.3 ps=122.3
+xmnz Z VBN snz VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnz snz VSS VSS sky130_fd_pr__res_high_po w=1 l=183.4
 
 * WIRE ESTIMATES
-cw_x X VSS 50f  $ wire estimate
-cw_y Y VSS 30f  $ wire estimate
-cw_b2 b2 VSS 20f  $ wire estimate
-cw_gn gn VSS 20f  $ wire estimate
 cw_fold fold VSS 30f  $ wire estimate
 cw_wa WA VSS 20f  $ wire estimate
-cw_vbpd vbpd VSS 50f  $ wire estimate, gate line across the block
-cw_vbn vbn VSS 50f  $ wire estimate, gate line across the block
 .ends

@@ -83,12 +83,14 @@ def bandwidth(frequency, magnitude):
 
 
 # DISTORTION
-def harmonics(time, signal, fundamental, count=9, periods=None):
-    """Amplitudes of harmonics 1..count over the last whole periods, by least squares on a uniform grid."""
+def _fourier_fit(time, signal, fundamental, count, periods):
+    """Mean, then cosine and sine amplitudes of harmonics 1..count, over the last whole periods on a uniform grid."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.shape != signal.shape or len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("the waveform needs rising times and one value for each")
-    if fundamental <= 0:
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("a sample of the waveform is not finite")
+    if not fundamental > 0:
         raise MeasureError("the fundamental must be positive")
     span = time[-1] - time[0]
     whole = int(span * fundamental) if periods is None else periods
@@ -101,7 +103,30 @@ def harmonics(time, signal, fundamental, count=9, periods=None):
     for k in range(1, count + 1):
         columns += [np.cos(2 * math.pi * k * fundamental * grid), np.sin(2 * math.pi * k * fundamental * grid)]
     solution, *_ = np.linalg.lstsq(np.array(columns).T, sampled, rcond=None)
+    return solution
+
+
+def harmonics(time, signal, fundamental, count=9, periods=None):
+    """Amplitudes of harmonics 1..count over the last whole periods, by least squares on a uniform grid."""
+    solution = _fourier_fit(time, signal, fundamental, count, periods)
     return [float(math.hypot(solution[2 * k - 1], solution[2 * k])) for k in range(1, count + 1)]
+
+
+def fundamental_phasor(time, signal, fundamental, periods=None, count=9):
+    """Complex amplitude of the fundamental (cosine part real), fitted beside harmonics 2..count."""
+    solution = _fourier_fit(time, signal, fundamental, count, periods)
+    return complex(solution[1], -solution[2])
+
+
+def gain_error_percent(time, drive, response, fundamental, small_signal_gain, periods):
+    """Gain of the fundamental from drive to response over the last whole periods, against a small-signal gain, in percent."""
+    if not (math.isfinite(small_signal_gain) and small_signal_gain > 0):
+        raise MeasureError("the small-signal gain must be a positive number")
+    into = fundamental_phasor(time, drive, fundamental, periods)
+    out = fundamental_phasor(time, response, fundamental, periods)
+    if abs(into) < 1e-9:
+        raise MeasureError("the drive has no fundamental")
+    return 100 * (abs(out / into) / small_signal_gain - 1)
 
 
 def thd_percent(time, signal, fundamental, count=9, periods=None):

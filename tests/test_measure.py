@@ -149,3 +149,60 @@ def test_read_wrdata_refuses_bad_files(name):
 def test_read_wrdata_refuses_missing_column():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / "response_good.txt", ["frequency", "v(z)"])
+
+
+# FOLLOWER GAIN
+def follower_waves(gain, phase_deg, third=0.0, amplitude=0.58, periods=13):
+    time = np.sort(np.random.default_rng(11).uniform(0, periods * 1e-6, 200 * periods))
+    angle = 2 * math.pi * 1e6 * time
+    drive = 0.9 + amplitude * np.sin(angle)
+    response = 0.9 + gain * amplitude * np.sin(angle + math.radians(phase_deg)) + third * np.sin(3 * angle)
+    return time, drive, response
+
+
+def test_gain_error_of_known_gain():
+    time, drive, response = follower_waves(0.99, -2.0, third=0.004)
+    error = measure.gain_error_percent(time, drive, response, 1e6, 0.995, periods=8)
+    assert error == pytest.approx(100 * (0.99 / 0.995 - 1), abs=2e-3)
+
+
+def test_gain_error_sign_follows_the_response():
+    time, drive, response = follower_waves(1.004, 0.0)
+    assert measure.gain_error_percent(time, drive, response, 1e6, 1.0, periods=8) == pytest.approx(0.4, abs=2e-3)
+    assert measure.gain_error_percent(time, response, drive, 1e6, 1.0, periods=8) == pytest.approx(-0.398, abs=2e-3)
+
+
+def test_fundamental_phasor_of_sine_and_cosine():
+    time = np.linspace(0, 5e-6, 5001)
+    sine = measure.fundamental_phasor(time, 0.3 * np.sin(2 * math.pi * 1e6 * time), 1e6, periods=4)
+    cosine = measure.fundamental_phasor(time, 0.3 * np.cos(2 * math.pi * 1e6 * time), 1e6, periods=4)
+    assert sine == pytest.approx(-0.3j, abs=1e-5)
+    assert cosine == pytest.approx(0.3, abs=1e-5)
+
+
+def test_gain_error_refuses_bad_reference_and_flat_drive():
+    time, drive, response = follower_waves(1.0, 0.0)
+    for reference in (0.0, -1.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.gain_error_percent(time, drive, response, 1e6, reference, periods=8)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_percent(time, np.full_like(time, 0.9), response, 1e6, 1.0, periods=8)
+
+
+def test_gain_error_needs_the_periods():
+    time, drive, response = follower_waves(1.0, 0.0, periods=5)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_percent(time, drive, response, 1e6, 1.0, periods=8)
+
+
+def test_gain_error_refuses_a_broken_wave():
+    time, drive, response = follower_waves(1.0, 0.0)
+    response[100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_percent(time, drive, response, 1e6, 1.0, periods=8)
+
+
+@pytest.mark.parametrize("name", ["follower_garbled.txt", "follower_missing_column.txt"])
+def test_follower_wave_files_that_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["time", "v(y)", "v(x)"])

@@ -1,7 +1,7 @@
 .subckt ftfn Y X XN W WA WG Z IBF PRE VDD VSS
 
-xbias IBF PRE vbn vbnu vbpd vcn vcp vbc vr VDD VSS ftfn_bias
-xvf Y X XN IBF vbnu vbpd vcn vcp VDD VSS ftfn_follower
+xbias IBF PRE vbn vbnu vbpd vcn vcp vbc vr vsn vsp VDD VSS ftfn_bias
+xvf Y X XN IBF vbnu vbpd vcn vcp vsn vsp VDD VSS ftfn_follower
 xcf W WA WG Z vr vbnu vbn vbpd vbc VDD VSS ftfn_current
 
 * WIRE ESTIMATES
@@ -12,7 +12,7 @@ cw_vbn vbn VSS 50f  $ wire estimate, gate line across the block
 .ends
 
 
-.subckt ftfn_bias IBF PRE VBN VBNU VBPD VCN VCP VBC VR VDD VSS
+.subckt ftfn_bias IBF PRE VBN VBNU VBPD VCN VCP VBC VR VSN VSP VDD VSS
 
 * REFERENCE DIODES
 xmpb IBF IBF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -72,10 +72,20 @@ xrrt VDD vrr VSS sky130_fd_pr__res_high_po w=1 l=737.3
 xrrb vrr VSS VSS sky130_fd_pr__res_high_po w=1 l=491.1
 xrrf vrr VR VSS sky130_fd_pr__res_high_po w=1 l=306.5
 xcrf VR VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* handover switch gates
+* Replicas of the input devices at the pairs' current density, lifted 0.09 V off their rail, so a
+* switch takes the tail just before the tail device leaves saturation.
+xmpsn VSN IBF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnsn VSN VSN ssn VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrsn ssn VSS VSS sky130_fd_pr__res_high_po w=1 l=150
+xmnsp VSP VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmpsp VSP VSP ssp VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrsp ssp VDD VDD sky130_fd_pr__res_high_po w=1 l=150
 .ends
 
 
-.subckt ftfn_follower Y X XN IBF VBNU VBPD VCN VCP VDD VSS
+.subckt ftfn_follower Y X XN IBF VBNU VBPD VCN VCP VSN VSP VDD VSS
 
 * FOLLOWER INPUT PAIRS
 * 5 uA a side in deep weak inversion, so the two pairs overlap at 1.62 V and -40 C
@@ -85,23 +95,29 @@ xmnt tn VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 * short PMOS for the lowest threshold
 xmp1 b2 Y tp VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xmp2 b1 XN tp VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xmpt tp VBPD spt VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrpt spt VDD VDD sky130_fd_pr__res_high_po w=1 l=60.37
+xmpt tp IBF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* HANDOVER SWITCHES
+* Each idle tail is steered into its own fold nodes in equal halves, so the fold currents stay constant.
+xmsn1 a1 VSN tn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmsn2 a2 VSN tn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmsp1 b1 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmsp2 b2 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * FOLDED SUMMING STAGE
-* 8 uA sources with 0.2 to 0.25 V of degeneration for noise
-xmp3 a1 VBPD sp3 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrp3 sp3 VDD VDD sky130_fd_pr__res_high_po w=1 l=75.75
-xmp4 a2 VBPD sp4 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrp4 sp4 VDD VDD sky130_fd_pr__res_high_po w=1 l=75.75
+* 11 uA sources, so the cascodes keep 6 uA for slewing while a handover switch holds the fold
+xmp3 a1 VBPD sp3 VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xrp3 sp3 VDD VDD sky130_fd_pr__res_high_po w=1 l=55.09
+xmp4 a2 VBPD sp4 VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xrp4 sp4 VDD VDD sky130_fd_pr__res_high_po w=1 l=55.09
 xmp5 ng VCP a1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp6 gn VCP a2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn5 ng VCN b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn6 gn VCN b2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn3 b1 ng sn3 VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrn3 sn3 VSS VSS sky130_fd_pr__res_high_po w=1 l=94.98
-xmn4 b2 ng sn4 VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrn4 sn4 VSS VSS sky130_fd_pr__res_high_po w=1 l=94.98
+xmn3 b1 ng sn3 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xrn3 sn3 VSS VSS sky130_fd_pr__res_high_po w=1 l=69.07
+xmn4 b2 ng sn4 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+xrn4 sn4 VSS VSS sky130_fd_pr__res_high_po w=1 l=69.07
 
 * CLASS-A OUTPUT
 * A floating class-AB control needs two PMOS Vsg under VDD, which 1.62 V at -40 C does not give.

@@ -46,7 +46,7 @@ xrb11 b10 b11 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrb12 b11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
 * QUIET FILTER
-* 2 Mohm and 4 pF put the corner near 20 kHz, so VREF carries about 3 nV/rtHz at 1 MHz
+* 2 Mohm and 8 pF put the corner near 10 kHz, so VREF carries about 2 nV/rtHz at 1 MHz
 xrf1 tap f1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -67,7 +67,7 @@ xrf17 f16 f17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf18 f17 f18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf19 f18 f19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrf20 f19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 cwvref VREF VSS 50f  $ wire estimate, VREF to the block edge
 
 * PRECHARGE BYPASS

@@ -8,9 +8,9 @@ cwref IREF VSS 100f  $ wire estimate, gate line across the block
 
 * SINKS
 * Three w=3 l=4 units each, gm/ID near 15 at 5 uA, so Vdsat stays under 0.2 V at slow_cold
-xt1 IREFT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xt2 IREFT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xt3 IREFT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt1 IREFT gt VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt2 IREFT gt VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt3 IREFT gt VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xf1 IBF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xf2 IBF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xf3 IBF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -20,6 +20,32 @@ xo3 IBO IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=
 xb1 IBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xb2 IBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xb3 IBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* TAIL REFERENCE FILTER
+* IREFT feeds the tail DAC, which multiplies its noise into the OTA's tail. Its sinks take their gate
+* through 2 Mohm and 5 pF, which removes the reference diode's share (0.88 pA/rtHz at fast_hot).
+xrg1 IREF g1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg5 g4 g5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg8 g7 g8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg9 g8 g9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg10 g9 g10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg11 g10 g11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg12 g11 g12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg13 g12 g13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg14 g13 g14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg15 g14 g15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg16 g15 g16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg17 g16 g17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg18 g17 g18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg19 g18 g19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrg20 g19 gt VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xcg gt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+cwgt gt VSS 20f  $ wire estimate
 
 * VREF DIVIDER
 * Nine units over twelve give 0.571 VDD at about 3.3 uA (tt)
@@ -78,6 +104,9 @@ xin2 pret preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * The PMOS well sits on the tap. With the well on VDD the switch is nearly off at slow_cold.
 xsn tap pret VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp tap preb VREF tap sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The tail reference line sits near 0.65 V, where an NMOS alone shorts its filter. Its release step is
+* under 0.1 mV on 5 pF, under 0.1 % of the tail current.
+xsg IREF pret gt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Dummy on the VREF side takes back the charge that the switch leaves at release. Its width was
 * set at tt and fast_hot for a residual step under 0.2 mV.
 xdp VREF pret VREF tap sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -39,3 +39,13 @@ fast_hot   1.1314 V 4.3 us          +0.1 mV           3.4 nV/rtHz    4.92 and 5.
 
 The peak during the release edge reaches 1.0 mV at fast_hot for a few nanoseconds before the
 dummy turns on.
+
+Larger filter capacitor
+-----------------------
+
+The VREF filter capacitor went from 4 pF to 8 pF (64 by 64 um) to halve the noise that the
+filter resistor leaves on VREF at 1 MHz. VREF's share of the input-referred noise is then
+0.12, 0.07 and 0.19 pA/rtHz at tt, slow_cold and fast_hot (``noise`` bench, schematic). In
+the ``startup`` bench VREF is within 2 mV 7.7, 12.2 and 5.9 us after VDD reaches 90 %, against
+5.1 us at tt with 4 pF. The table above was taken with 4 pF, and the release step was not
+measured again.

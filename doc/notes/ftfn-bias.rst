@@ -24,3 +24,6 @@ their gates. Decoupling caps of 2 pF on the gate lines brought it to 11 pA/rtHz.
 1 Mohm res_high_po in series with 5 pF of MIM on the vbn and vbpd lines (corner near
 30 kHz) brings the current follower's own noise to 1.59 pA/rtHz at tt and
 1.86 pA/rtHz at fast_hot, now led by the fold source's degeneration resistor.
+
+The fold source's line is now 2 Mohm and 10 pF, the sinks' line has 10 pF, and the cascode
+gate into Z has its own 1.5 Mohm and 2 pF filter (see the noise note).

@@ -15,3 +15,8 @@ A later try with a larger NMOS input pair (W = 120, L = 1, for 1/f noise) cut th
 margin at tt from 76 to 58 degrees, because the extra drain capacitance on the fold
 nodes a1 and a2 sits behind the same 2.5 uA cascodes. It gained under 1 nV/rtHz at X
 and was reverted.
+
+The handover fix later raised the fold currents to 11 uA, which put the margin at 85, 91 and
+81 degrees. The 120/1 pair was then taken after all, because it brings the handover error at
+slow_cold from -0.13 to -0.02 %. The margin is 63 degrees at every corner with wire estimates
+and 66 to 67 degrees without them.

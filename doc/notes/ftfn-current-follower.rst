@@ -21,7 +21,7 @@ The fold source and the cascode are stacked under VDD above Z. At slow_cold Z re
 1.14 V during calibration, which leaves 0.48 V for the degeneration and both devices.
 With 0.27 V of degeneration the fold source sat at a Vsd of 0.11 V at tt, its output
 resistance fell to 180 kohm, and the current gain lost 1.7 % with 0.7 degrees of extra
-lag at 1 MHz (scratch bench ftfn_ac, tt). The degeneration is now 0.2 V, the cascode
+lag at 1 MHz (scratch bench ftfn_ac, tt). The degeneration was then set to 0.2 V, the cascode
 gate sits 0.4 V plus a Vsg below VDD, and its gate line carries 0.8 pF, because the
 line otherwise followed the fold node through the cascode's Cgs. The gain is 0.995 to 0.998
 and the lag of the current gain is 0.59 to 0.64 degrees over the three corners,
@@ -36,3 +36,9 @@ resistance at slow_cold, while the common-gate device's Vgs (0.73 V with body ef
 rises too. WG then needed 1.55 V at 1.62 V, which leaves no room for the amplifier's
 PMOS load. The reference is now 0.4 VDD from a divider behind a 100 kohm and 3.2 pF
 filter, so W is 0.64 V at slow_cold, 0.71 V at tt and 0.79 V at fast_hot.
+
+For noise the fold source later went to 160/0.5 with 0.24 V of degeneration, and the W and Z
+sinks to 0.4 V (see the noise note). The current gain at 1 MHz is then 0.9959, 0.9967 and
+0.9933 with 0.66, 0.73 and 0.66 degrees of lag at tt, slow_cold and fast_hot, against 0.58,
+0.63 and 0.59 degrees before (scratch bench of the FTFN alone with Z held at VREF). W's
+input impedance at 1 MHz is 300, 480 and 303 ohm there (mixer stand-in on W, no tone DAC).

@@ -21,6 +21,5 @@ The gain of the 1 MHz fundamental at 0.58 V peak still differs from its small-si
 value by 0.7 % at slow_cold, 1.7 % at tt and 0.3 % at fast_hot (scratch benches fls
 and fss, Z swinging 0.22 V in quadrature). The error X - Y shows a dip of 57 mV at tt
 as Y rises through 0.35 to 0.5 V, where the NMOS pair comes back on from a tail node
-at 0 V and the fold branch currents step from 8 uA to 3 uA. This is open. A current
-switch that steers the idle pair's tail into the other pair and keeps the branch
-currents constant is the next step.
+at 0 V and the fold branch currents step from 8 uA to 3 uA. Switches that take each idle tail into its own fold
+nodes now hold the error within 0.04 % at every corner (see the handover note).

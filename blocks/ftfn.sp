@@ -108,8 +108,8 @@ xmpt tp IBF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 
 * HANDOVER SWITCHES
 * Each idle tail is steered into its own fold nodes in equal halves, so the fold currents stay constant.
-xmsn1 a1 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xmsn2 a2 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmsn1 a1 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=123.5 ps=123.5
+xmsn2 a2 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xmsp1 b1 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 xmsp2 b2 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 

@@ -18,5 +18,5 @@ and was reverted.
 
 The handover fix later raised the fold currents to 11 uA, which put the margin at 85, 91 and
 81 degrees. The 120/1 pair was then taken after all, because it brings the handover error at
-slow_cold from -0.13 to -0.02 %. The margin is 63 degrees at every corner with wire estimates
-and 66 to 67 degrees without them.
+slow_cold from -0.13 to -0.02 %. The margin is 62 to 63 degrees at every corner with wire estimates
+and 66 degrees without them.

@@ -46,15 +46,15 @@ Schematic, ``signoff sim signoff/anobiq.toml follower --corner CORNER``.
 ========== ======================== ========================= ===============================
 corner     first cut                 final                    small-signal gain at 1 MHz
 ========== ======================== ========================= ===============================
-tt         +1.43 %                   +0.032 %                 0.9993
-slow_cold  +0.51 %                   -0.022 %                 0.99875
-fast_hot   +0.10 %                   +0.035 %                 0.9995
+tt         +1.43 %                   +0.035 %                 0.9993
+slow_cold  +0.51 %                   -0.017 %                 0.99876
+fast_hot   +0.10 %                   +0.036 %                 0.9995
 ========== ======================== ========================= ===============================
 
 The row ``follower_gain`` holds ``follower.follower_gain_error_pct`` within 0.2 %.
 
-With these changes the follower's phase margin is 63 degrees at every corner (``pm`` bench,
-schematic with wire estimates) and 66 to 67 degrees with the FTFN's and the core's wire
+With these changes the follower's phase margin is 62 to 63 degrees at every corner (``pm`` bench,
+schematic with wire estimates) and 66 degrees with the FTFN's and the core's wire
 estimates removed. Its phase at 1 MHz is -1.82, -2.21 and -1.82 degrees at tt, slow_cold and
 fast_hot, against -1.78, -2.14 and -1.80 in the first cut.
 

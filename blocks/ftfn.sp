@@ -85,7 +85,7 @@ xcrf VR VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * so a switch takes the tail as its tail device reaches the edge of saturation. A larger lift leaves
 * both switches half on at VDD/2 at slow_cold.
 xmpsn VSN IBF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnsn VSN VSN ssn VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmnsn VSN VSN ssn VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrsn ssn VSS VSS sky130_fd_pr__res_high_po w=1 l=150
 xmnsp VSP VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmpsp VSP VSP ssp VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -97,9 +97,10 @@ xrsp ssp VDD VDD sky130_fd_pr__res_high_po w=1 l=150
 
 * FOLLOWER INPUT PAIRS
 * 5 to 6 uA a side in weak inversion, so the two pairs overlap at 1.62 V and -40 C.
-* The NMOS pair is 120/1 for flicker, which costs about 20 degrees of the follower's margin.
-xmn1 a2 Y tn VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=247 ps=247
-xmn2 a1 XN tn VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+* The NMOS pair stays at 60/0.5. At 120/1 its gate capacitance, which changes as the pair hands
+* over, moved the searched f0 by 2.5 % at slow_cold against the 10 pF on Y.
+xmn1 a2 Y tn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
+xmn2 a1 XN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xmnt tn VBNU VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * short PMOS for the lowest threshold
 xmp1 b2 Y tp VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
@@ -108,8 +109,8 @@ xmpt tp IBF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 
 * HANDOVER SWITCHES
 * Each idle tail is steered into its own fold nodes in equal halves, so the fold currents stay constant.
-xmsn1 a1 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xmsn2 a2 VSN tn VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=123.5 ps=123.5
+xmsn1 a1 VSN tn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmsn2 a2 VSN tn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 xmsp1 b1 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 xmsp2 b2 VSP tp VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 

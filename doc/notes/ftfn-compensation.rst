@@ -16,7 +16,6 @@ margin at tt from 76 to 58 degrees, because the extra drain capacitance on the f
 nodes a1 and a2 sits behind the same 2.5 uA cascodes. It gained under 1 nV/rtHz at X
 and was reverted.
 
-The handover fix later raised the fold currents to 11 uA, which put the margin at 85, 91 and
-81 degrees. The 120/1 pair was then taken after all, because it brings the handover error at
-slow_cold from -0.13 to -0.02 %. The margin is 62 to 63 degrees at every corner with wire estimates
-and 66 degrees without them.
+The handover fix later raised the fold currents to 11 uA, which puts the margin at 85, 91 and
+81 degrees. The 120/1 pair was tried again and left 63 degrees, but it shifted the search at
+slow_cold (see the handover note), so the pair stays at 60/0.5.

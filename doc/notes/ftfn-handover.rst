@@ -46,16 +46,15 @@ Schematic, ``signoff sim signoff/anobiq.toml follower --corner CORNER``.
 ========== ======================== ========================= ===============================
 corner     first cut                 final                    small-signal gain at 1 MHz
 ========== ======================== ========================= ===============================
-tt         +1.43 %                   +0.035 %                 0.9993
-slow_cold  +0.51 %                   -0.017 %                 0.99876
-fast_hot   +0.10 %                   +0.036 %                 0.9995
+tt         +1.43 %                   -0.080 %                 0.9991
+slow_cold  +0.51 %                   -0.131 %                 0.99848
+fast_hot   +0.10 %                   -0.024 %                 0.9993
 ========== ======================== ========================= ===============================
 
 The row ``follower_gain`` holds ``follower.follower_gain_error_pct`` within 0.2 %.
 
-With these changes the follower's phase margin is 62 to 63 degrees at every corner (``pm`` bench,
-schematic with wire estimates) and 66 degrees with the FTFN's and the core's wire
-estimates removed. Its phase at 1 MHz is -1.82, -2.21 and -1.82 degrees at tt, slow_cold and
+With these changes the follower's phase margin is 85, 91 and 81 degrees at tt, slow_cold and
+fast_hot (``pm`` bench, schematic with wire estimates). Its phase at 1 MHz is -1.82, -2.21 and -1.82 degrees at tt, slow_cold and
 fast_hot, against -1.78, -2.14 and -1.80 in the first cut.
 
 What failed on the way
@@ -70,7 +69,12 @@ What failed on the way
   X slewed 0.19 V behind Y on every falling edge. The 11 uA fold sources fixed it (-0.22 %).
 - With the replicas lifted by 90 mV both switches were partly on at VDD/2 at slow_cold (35 %
   of the NMOS tail and 80 % of the PMOS tail), because the pairs barely overlap there. The
-  error stayed at -0.22 %. At 50 mV it was -0.13 %, and the longer NMOS pair (120/1, chosen
-  for flicker noise) brought it to -0.02 %.
+  error stayed at -0.22 %. At 50 mV it is -0.13 %.
+- A longer NMOS pair (120/1, for flicker noise) brought the error to -0.02 %, but the whole
+  calibration at slow_cold then held code 48 and f0 +2.5 % against code 44 and +0.1 % with the
+  old follower (``cal`` bench, slow_cold). At the same code Z's phase during the search was 4.6
+  degrees apart. The pair's gate capacitance on Y (about 1 pF against 10 pF of C2) changes as
+  the pair hands over, so the search sees a different C2 than the .ac run. The pair is back at
+  60/0.5.
 - A first edit widened the NMOS tail to 32/2, which doubled its current past the fold sources
   and pulled a1 to 0.07 V. The tail is back at 16/2.

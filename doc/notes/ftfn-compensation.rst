@@ -15,3 +15,7 @@ A later try with a larger NMOS input pair (W = 120, L = 1, for 1/f noise) cut th
 margin at tt from 76 to 58 degrees, because the extra drain capacitance on the fold
 nodes a1 and a2 sits behind the same 2.5 uA cascodes. It gained under 1 nV/rtHz at X
 and was reverted.
+
+The handover fix later raised the fold currents to 11 uA, which puts the margin at 85, 91 and
+81 degrees. The 120/1 pair was tried again and left 63 degrees, but it shifted the search at
+slow_cold (see the handover note), so the pair stays at 60/0.5.

@@ -15,10 +15,4 @@ xc1 Z VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xrlead Y yc VSS sky130_fd_pr__res_high_po w=5 l=24.5
 xc2 yc VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=71.5
 
-* WIRE ESTIMATES
-cw_w W VSS 50f  $ wire estimate
-cw_z Z VSS 60f  $ wire estimate, Z runs to the OTA array, C1 and R
-cw_x X VSS 50f  $ wire estimate
-cw_y Y VSS 50f  $ wire estimate
-cw_yc yc VSS 20f  $ wire estimate
 .ends

@@ -4,11 +4,6 @@ xbias IBF PRE vbn vbnu vbpd vcn vcp vbc vr vsn vsp VDD VSS ftfn_bias
 xvf Y X XN IBF vbnu vbpd vcn vcp vsn vsp VDD VSS ftfn_follower
 xcf W WA WG Z vr vbnu vbn vbpd vbc VDD VSS ftfn_current
 
-* WIRE ESTIMATES
-cw_x X VSS 50f  $ wire estimate
-cw_y Y VSS 30f  $ wire estimate
-cw_vbpd vbpd VSS 50f  $ wire estimate, gate line across the block
-cw_vbn vbn VSS 50f  $ wire estimate, gate line across the block
 .ends
 
 
@@ -138,9 +133,6 @@ xmno X gn VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.
 xcc cz X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrz gn cz VSS sky130_fd_pr__res_high_po w=1 l=20.37
 
-* WIRE ESTIMATES
-cw_b2 b2 VSS 20f  $ wire estimate
-cw_gn gn VSS 20f  $ wire estimate
 .ends
 
 
@@ -170,7 +162,4 @@ xmpc Z VBC fold VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=4 ad=17.4 as=17.4 pd=
 xmnz Z VBN snz VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA, keeps the cascode on at the tone's negative peak
 xrnz snz VSS VSS sky130_fd_pr__res_high_po w=1 l=244.5
 
-* WIRE ESTIMATES
-cw_fold fold VSS 30f  $ wire estimate
-cw_wa WA VSS 20f  $ wire estimate
 .ends

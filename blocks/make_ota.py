@@ -128,9 +128,6 @@ def ota():
     lines.append(resistor("xrnl", "snl", "VSS", NMOS_DEGEN_OHM * MIRROR_UNITS / OP_UNITS, DEGEN_W))
     lines.append("")
 
-    lines.append("* WIRE ESTIMATES")
-    for net, cap in (("da", 50), ("db", 50), ("ng", 30), ("IBO", 50), ("ON", 30)):
-        lines.append(f"cw_{net.lower()} {net} VSS {cap}f  $ wire estimate")
     lines += [".ends", ""]
     return "\n".join(lines)
 

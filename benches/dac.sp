@@ -38,15 +38,15 @@ vh vh 0 {vdd*half}
 
 * TAIL DAC INTO ITS OTA
 * Each tail line passes a 0 V source so that the total sink current can be summed
-xtail tb th t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 h ireft vdd 0 ota_tail
-vtb ota_tb tb 0
-vth ota_th th 0
-vt0 ota_t0 t0 0
-vt1 ota_t1 t1 0
-vt2 ota_t2 t2 0
-vt3 ota_t3 t3 0
-vt4 ota_t4 t4 0
-vt5 ota_t5 t5 0
+xtail tail_tb tail_th tail_t0 tail_t1 tail_t2 tail_t3 tail_t4 tail_t5 d0 d1 d2 d3 d4 d5 h ireft vdd 0 ota_tail
+vprobe_tb ota_tb tail_tb 0
+vprobe_th ota_th tail_th 0
+vprobe_t0 ota_t0 tail_t0 0
+vprobe_t1 ota_t1 tail_t1 0
+vprobe_t2 ota_t2 tail_t2 0
+vprobe_t3 ota_t3 tail_t3 0
+vprobe_t4 ota_t4 tail_t4 0
+vprobe_t5 ota_t5 tail_t5 0
 xota vref vref op on ota_tb ota_th ota_t0 ota_t1 ota_t2 ota_t3 ota_t4 ota_t5 ibo vdd 0 ota
 ron on onx 100
 von onx 0 {vdd/2}
@@ -103,7 +103,7 @@ while c < 64
   alterparam half = 0
   reset
   op
-  let total = i(vtb) + i(vth) + i(vt0) + i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(vt5)
+  let total = i(vprobe_tb) + i(vprobe_th) + i(vprobe_t0) + i(vprobe_t1) + i(vprobe_t2) + i(vprobe_t3) + i(vprobe_t4) + i(vprobe_t5)
   if c = 0
     set tailfirst = "$&total"
   else
@@ -130,7 +130,7 @@ alterparam code = 63
 alterparam half = 1
 reset
 op
-let total = i(vtb) + i(vth) + i(vt0) + i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(vt5)
+let total = i(vprobe_tb) + i(vprobe_th) + i(vprobe_t0) + i(vprobe_t1) + i(vprobe_t2) + i(vprobe_t3) + i(vprobe_t4) + i(vprobe_t5)
 let tailhalf = (total - $tailprev)/$tailmean
 echo "tail_half_step_lsb = $&tailhalf"
 

@@ -114,6 +114,11 @@ calibration time (`cal_time_us`).
 
     make calibrate
 
+The input noise at 1 MHz with each block's share, at the reset code, takes
+about half a minute a corner:
+
+    signoff sim signoff/anobiq.toml noise --corner fast_hot
+
 The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`) and prints the open items. The calibration
@@ -146,5 +151,5 @@ run takes about an hour:
 | `benches/` | ngspice decks and the scripts that measure their output |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tables/` | the gm/ID table bench and its generated tables |
-| `tests/` | unit tests of the measurement code and the logic's sequence test |
+| `tests/` | unit tests of the measurement code, the logic's sequence test, and the planted faults (`tests/faults/`) |
 | `doc/` | design review and notes on design failures |

@@ -424,3 +424,61 @@ results in the README), unless it names the schematic.
        centres f0 at tt again.
      - ``cal.f0_pretrim_err_pct`` and ``cal.held_code`` at every corner.
      - open. Found in the first run with the extracted core; not yet resized.
+
+Review of the changed plan
+--------------------------
+
+The plan as built differs from the architecture in five places: the revised OTA is not in the
+product (its compression under the tone moved f0 past 3 %), the follower's handover steers
+each idle tail into its own fold nodes, the FTFN's bias lines are filtered harder, core is
+drawn and simulated extracted, and the calibration bench is allowed 90 minutes. The changed
+plan was given, with the specification and the measured figures, to a reviewer who had no part
+in it and worked it by hand. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - P1
+     - The product misses the noise row at every corner (5.95, 5.18 and 6.85 pA/rtHz). With a
+       silent OTA the other parts still give 2.37 pA/rtHz at fast_hot, which leaves the OTA
+       2.58 against its 6.43, and doubling C2 alone reaches only about 4.5.
+     - high
+     - Take the 20 pF, 256 uS OTA only once its compression under the tone is cured (P2, V3);
+       keep the row listed until then.
+     - ``cal.noise_pa`` at the held code with the extracted core.
+     - open (listed, two attempts recorded; the third is the current follower's calibration
+       setting of the architecture's fallback)
+   * - P2
+     - At slow_cold the search holds code 60 where a small-signal lock would hold 56, a bias
+       of +2.2 to +2.8 % from the OTA's compression. A 2 mV comparator sigma moves f0 by
+       0.18 %, so the worst of 200 seeds can land at 2.8 to 3.4 %.
+     - medium
+     - Keep the OTA's source node above 0.15 V at the slow_cold trough (L3), and resize C1
+       and C2 for the extracted capacitance (X1).
+     - A short fixed-seed mismatch run of the calibration at slow_cold; the 200-seed record.
+     - open (the 200-seed record is listed as ``make-mismatch-200``)
+   * - P3
+     - A model without the OTA's gm under the tone holds code 56 at slow_cold and -0.2 to
+       -0.4 %, against +2.26 % on transistors, so the model's agreement row would fail.
+     - medium
+     - The model takes the OTA's gm at the tone's amplitude from a block bench at each corner
+       and uses it in its search.
+     - ``model.f0_agree_pct`` at every corner.
+     - open (the model is listed)
+   * - P4
+     - The calibration transient takes 38 minutes of CPU a corner, so one corner alone
+       exceeds the 30-minute aim of CI, and three corners in series would pass the bench's
+       90 minutes.
+     - medium
+     - Start the search from an operating point saved with reset held, with power-up shown by
+       its own bench, and keep the corners in parallel.
+     - The clean-clone run of ``.ci/run``.
+     - open. signoff runs the three corners in parallel; the clean-clone run's time is in the
+       README

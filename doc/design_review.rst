@@ -35,7 +35,7 @@ First review
        alike at every code.
      - ``ota_gm`` block bench (gm at codes 0, 19, 63 and its compression
        at 0.22 V peak); ``cal.f0_err_pct``.
-     - built. f0 met at every corner with the extracted core (+0.67, +2.26 and +0.27 %); compression 0.78 to 1.49 % (``ota_gm``, schematic)
+     - built. f0 met at every corner with the extracted core (+0.67, +2.14 and +0.34 %); compression 0.78 to 1.49 % (``ota_gm``, schematic)
    * - R2
      - At slow_cold X and Y swing 0.23 to 1.39 V during the search; a
        follower that clips there moves f0 by 0.6 to 1.7 %.
@@ -96,7 +96,7 @@ First review
        reference and kickback 1 mV, skew 1 ns.
      - ``offset.offset_mv`` sigma; ``cal.f0_err_pct`` at fast_hot. The
        200-seed calibration runs are open.
-     - built. Comparator sigma 0.99 mV; f0 +0.27 % at fast_hot with the extracted core; the 200-seed runs are open
+     - built. Comparator sigma 0.99 mV; f0 +0.34 % at fast_hot with the extracted core; the 200-seed runs are open
    * - R9
      - The OTA noise line used the tt divisor; at fast_hot the noise sum
        was 3.2 pA/rtHz against a 2.85 budget.
@@ -327,7 +327,7 @@ results in the README), unless it names the schematic.
        the ``noise`` bench at the reset code.
      - open (listed). Second attempt built and run on the schematic (2.91 and 2.51 pA/rtHz at
        tt and slow_cold) but not taken, because it moved f0 past 3 %. The product with the
-       shared tail alone gives 5.95, 5.18 and 6.85 with the extracted core.
+       shared tail alone gives 5.95, 5.17 and 6.86 with the extracted core.
    * - L2
      - The bandwidth moves with the code: 456, 490 and 562 kHz at codes 0, 19 and 63 at tt,
        because Rlead's damping follows gm while one shared mirror's lag does not.
@@ -417,8 +417,8 @@ results in the README), unless it names the schematic.
      - met. X stayed between 0.28 and 1.33 V at slow_cold.
    * - X1
      - The drawn core adds capacitance at Z and Y that the schematic's estimates missed. At
-       the reset code f0 is -13.5 % at tt and -26.8 % at slow_cold, so the search at
-       slow_cold holds code 60 of 63 and f0 lands +2.26 %, with little range left.
+       the reset code f0 is -13.5 % at tt and -26.9 % at slow_cold, so the search at
+       slow_cold holds code 60 of 63 and f0 lands +2.14 %, with little range left.
      - high
      - Re-size C1's and C2's MIM for the extracted capacitance, so that the reset code
        centres f0 at tt again.
@@ -446,7 +446,7 @@ in it and worked it by hand. Its findings:
      - test or run
      - status
    * - P1
-     - The product misses the noise row at every corner (5.95, 5.18 and 6.85 pA/rtHz). With a
+     - The product misses the noise row at every corner (5.95, 5.17 and 6.86 pA/rtHz). With a
        silent OTA the other parts still give 2.37 pA/rtHz at fast_hot, which leaves the OTA
        2.58 against its 6.43, and doubling C2 alone reaches only about 4.5.
      - high
@@ -466,7 +466,7 @@ in it and worked it by hand. Its findings:
      - open (the 200-seed record is listed as ``make-mismatch-200``)
    * - P3
      - A model without the OTA's gm under the tone holds code 56 at slow_cold and -0.2 to
-       -0.4 %, against +2.26 % on transistors, so the model's agreement row would fail.
+       -0.4 %, against +2.14 % on transistors, so the model's agreement row would fail.
      - medium
      - The model takes the OTA's gm at the tone's amplitude from a block bench at each corner
        and uses it in its search.
@@ -480,5 +480,5 @@ in it and worked it by hand. Its findings:
      - Start the search from an operating point saved with reset held, with power-up shown by
        its own bench, and keep the corners in parallel.
      - The clean-clone run of ``.ci/run``.
-     - open. signoff runs the three corners in parallel; the clean-clone run's time is in the
-       README
+     - open. signoff runs the three corners in parallel; the clean-clone run of ``.ci/run``
+       took 41 minutes

@@ -58,22 +58,24 @@ follower's phase margin on the extracted core alone.
 
 ![core layout](doc/core_layout.png)
 
-The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run.
-Core is simulated as its extracted netlist (capacitance only) in every bench, so each figure
-that involves core comes from the extracted layout. The OTA tail DAC, the tone DAC, the phase
+The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
+which took 41 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
+every bench, so each figure that involves core comes from the extracted layout. The run's own
+messages call every row of this configuration of kind models "on the schematic", but its
+netlist holds the flat extracted core. The OTA tail DAC, the tone DAC, the phase
 detector and the bias block are schematics with estimated wire loads. The follower, `ota_gm`
 and DAC benches hold a single block and use its schematic. The verdict was SIGNOFF OPEN: every
 row that failed is on `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.67 % | +2.26 % | +0.27 % | extracted | met |
+| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.67 % | +2.14 % | +0.34 % | extracted | met |
 | held code, half unit on (`cal.held_code`) | | 34 | 60 | 15 | extracted | |
-| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | -13.5 % | -26.8 % | +4.7 % | extracted | |
+| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | -13.5 % | -26.9 % | +4.7 % | extracted | |
 | calibration time after release (`cal.cal_time_us`) | 48 us | 44.1 us | 44.1 us | 44.1 us | extracted | met |
 | supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 342 uA | 383 uA | 302 uA | extracted | met |
-| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.18 % | 0.82 % | 0.19 % | extracted | met |
-| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.95 | 5.18 | 6.85 | extracted | missed, pending |
+| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.18 % | 0.81 % | 0.20 % | extracted | met |
+| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.95 | 5.17 | 6.86 | extracted | missed, pending |
 | uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 456 kHz | 394 kHz | 520 kHz | extracted | met |
 | follower phase margin (`pm.pm_deg`) | 55 deg | 76 deg | 85 deg | 74 deg | extracted | met |
 | W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 71 deg | extracted | met |
@@ -85,7 +87,7 @@ row that failed is on `signoff/pending`.
 
 The noise breakdown at the held code (`cal.noise_*_pa`, extracted core, grouped by the
 block of each device's nets) is, in pA/rtHz at tt, slow_cold and fast_hot: OTA with its tail
-5.61, 4.89 and 6.43, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.89,
+5.61, 4.88 and 6.44, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.89,
 0.85 and 1.16, bias 0.71, 0.47 and 0.88, R 0.90, 0.76 and 1.05. The `noise` bench prints the
 same groups at the reset code. The noise is an estimate from .noise of a clocked circuit at
 its held state: ngspice has no periodic noise analysis.
@@ -122,8 +124,8 @@ about half a minute a corner:
 The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`) and prints the open items. The calibration
-bench on the extracted core takes about 45 minutes a corner, so the whole
-run takes about an hour:
+bench on the extracted core takes about 40 minutes a corner, so the whole
+run took 41 minutes on 8 cores from a clean clone:
 
     make check
 

@@ -14,7 +14,7 @@ xr X Z VSS sky130_fd_pr__res_high_po w=2 l=122
 xc1 Z VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=65.3
 * Rlead (1.96 kohm) leads by 6 degrees at 1 MHz, which cancels the OTA (4.2) and the follower (1.8) at tt
 xrlead Y yc VSS sky130_fd_pr__res_high_po w=5 l=28.8
-* 8.5 pF of MIM, 1.1 pF less than C1's share of the cut, because Y carries about 1.1 pF of its own
+* 8.5 pF of MIM. Y and yc carry about 1.1 pF more once drawn.
 xc2 yc VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=60.8
 
 .ends

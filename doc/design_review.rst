@@ -325,9 +325,11 @@ results in the README), unless it names the schematic.
      - ``cal.noise_pa`` at every corner with the shares ``cal.noise_ota_pa``,
        ``noise_cf_pa``, ``noise_follower_pa``, ``noise_bias_pa`` from the same .noise run;
        the ``noise`` bench at the reset code.
-     - open (listed). Second attempt built and run on the schematic (2.91 and 2.51 pA/rtHz at
-       tt and slow_cold) but not taken, because it moved f0 past 3 %. The product with the
-       shared tail alone gives 5.95, 5.17 and 6.86 with the extracted core.
+     - open (listed with the product's figure after three recorded attempts). The second
+       attempt reached 2.91 and 2.51 pA/rtHz at tt and slow_cold on the schematic and the third
+       2.77, 2.36 and 3.36 on the extracted core, but both moved the calibrated f0 past 3 %
+       (notes on the OTA revision for noise and on the calibration setting of the current
+       follower). The product keeps the first cut's OTA with the shared tail.
    * - L2
      - The bandwidth moves with the code: 456, 490 and 562 kHz at codes 0, 19 and 63 at tt,
        because Rlead's damping follows gm while one shared mirror's lag does not.
@@ -336,7 +338,8 @@ results in the README), unless it names the schematic.
      - A project row on the ``bw`` bench, the bandwidth at codes 0 and 63 within 5 % of the
        reset code's.
      - open (listed as ``bw-code-spread``). The segmented mirrors of the second attempt gave
-       +1.4, +4.4 and -4.6 % on the schematic; the product has one shared mirror.
+       +1.4, +4.4 and -4.6 % on the schematic and +3.4, +6.5 and -10.0 % once drawn and
+       extracted in the third; the product has one shared mirror.
    * - L3
      - The OTA tail node reaches 0.128 V at Z's trough at slow_cold against 0.15 V.
      - high
@@ -344,8 +347,8 @@ results in the README), unless it names the schematic.
      - Row ``tail_headroom``.
      - open (listed). 0.057 V at slow_cold with the first-cut pair and the revised bias
        (``ota_gm``, schematic). A deep-n-well nfet was drawn and extracted on its own with its
-       body on its own net (note on the deep n-well trial); the pair that uses it came with
-       the second attempt.
+       body on its own net (note on the deep n-well trial). The deep-n-well pair of the second
+       and third attempts gave 0.157 and 0.164 V at slow_cold, but it is not in the product.
    * - L4
      - The follower's gain of the fundamental at 0.58 V peak is 0.3 to 1.7 % off its
        small-signal value, from a dip where the NMOS pair comes back on.
@@ -408,7 +411,10 @@ results in the README), unless it names the schematic.
      - open. In the second attempt the compression was 3.4, 5.5 and 0.3 % at tt, slow_cold
        and fast_hot, not near-equal, and the boost gave 1.4 to 1.9 % of gm, because a
        degenerated pair's gm moves with about a quarter of its tail current. f0 came out
-       +2.4 and +3.7 % at tt and slow_cold, which is why the attempt was not taken.
+       +2.4 and +3.7 % at tt and slow_cold, which is why the attempt was not taken. The third
+       attempt halved the tone on Z, which brought the loss to 0.75, 1.10 and 0.13 % against a
+       boost of about 0.4 %, yet f0 came out 3.4 to 6.0 % high from a term that was not traced
+       (review of the third noise attempt, C6).
    * - V4
      - A higher VREF puts X at 0.87 V at slow_cold, so the search's swing runs to 1.45 V.
      - medium
@@ -423,7 +429,9 @@ results in the README), unless it names the schematic.
      - Re-size C1's and C2's MIM for the extracted capacitance, so that the reset code
        centres f0 at tt again.
      - ``cal.f0_pretrim_err_pct`` and ``cal.held_code`` at every corner.
-     - open. Found in the first run with the extracted core; not yet resized.
+     - fixed. C1's MIM is 10.45 pF, C2's 8.5 pF and Rlead 1.96 kohm. The reset code is now
+       +0.5, -14.9 and +21.4 % at tt, slow_cold and fast_hot, and the search holds codes 19, 37
+       and 5 (``cal``, extracted core).
 
 Review of the changed plan
 --------------------------
@@ -453,8 +461,9 @@ in it and worked it by hand. Its findings:
      - Take the 20 pF, 256 uS OTA only once its compression under the tone is cured (P2, V3);
        keep the row listed until then.
      - ``cal.noise_pa`` at the held code with the extracted core.
-     - open (listed, two attempts recorded; the third is the current follower's calibration
-       setting of the architecture's fallback)
+     - open (listed after three recorded attempts). The third, the current follower's
+       calibration setting with the 20 pF OTA, met the noise row on the extracted core but
+       held f0 3.4 to 6.0 % high (review of the third noise attempt).
    * - P2
      - At slow_cold the search holds code 60 where a small-signal lock would hold 56, a bias
        of +2.2 to +2.8 % from the OTA's compression. A 2 mV comparator sigma moves f0 by
@@ -463,7 +472,8 @@ in it and worked it by hand. Its findings:
      - Keep the OTA's source node above 0.15 V at the slow_cold trough (L3), and resize C1
        and C2 for the extracted capacitance (X1).
      - A short fixed-seed mismatch run of the calibration at slow_cold; the 200-seed record.
-     - open (the 200-seed record is listed as ``make-mismatch-200``)
+     - open (the 200-seed record is listed as ``make-mismatch-200``). With C1 and C2 resized
+       (X1) slow_cold holds code 37 and f0 lands +1.57 %.
    * - P3
      - A model without the OTA's gm under the tone holds code 56 at slow_cold and -0.2 to
        -0.4 %, against +2.14 % on transistors, so the model's agreement row would fail.
@@ -482,3 +492,157 @@ in it and worked it by hand. Its findings:
      - The clean-clone run of ``.ci/run``.
      - open. signoff runs the three corners in parallel; the clean-clone run of ``.ci/run``
        took 41 minutes
+
+Review of the third noise attempt
+---------------------------------
+
+The third attempt on the noise row builds the revised OTA and lowers the tone's swing on Z
+during the search (note on the calibration setting of the current follower). Its plan was
+reviewed twice, each time by a reviewer who had only the specification and the changed plan
+and worked it by hand. The first version halved the tone DAC's unit current (T1 to T11). The
+second kept the tone DAC and gave the current follower a calibration setting that passes half
+of the tone to Z (C1 to C8). The attempt missed the calibrated f0 at every corner on the
+extracted core (+6.03, +5.54 and +3.36 %), so it is not in the product, and every status below
+refers to the attempt, not to the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - T1
+     - With the tone halved the f0 budget sums to 3.7 % at fast_hot, because the comparator
+       offset, kickback and the low-pass reference count double in percent of f0.
+     - high
+     - Trim the comparator offset or lower its sigma to 0.5 mV, hold kickback to 0.5 mV.
+     - ``cal.f0_err_pct`` at fast_hot; the 200-seed record.
+     - confirmed in kind. The calibrated f0 missed at every corner.
+   * - T2
+     - A 1.4/1 boost gave 1.02, 0.93 and 1.19 % of gm against a loss of 0.70, 1.08 and -0.05 %,
+       so fast_hot is left 1.24 % of gm low.
+     - high
+     - A flat boost of about 0.5 % of gm.
+     - ``ota_gm`` at every corner.
+     - fixed in the attempt. The boost device is 1.4/2, giving 0.41, 0.41 and 0.39 %.
+   * - T3
+     - A 5 uA tone departs from the specification's 10 uA peak.
+     - high
+     - Keep the tone DAC and lower the swing elsewhere, or widen the OTA's linear range.
+     - The tone DAC's peak current.
+     - fixed in the attempt by the current follower's calibration setting.
+   * - T4
+     - A 0.99 mV comparator sigma is 1.08 % of f0 at 3 sigma at fast_hot with the tone halved,
+       and 30 samples at tt bound it only to 1.33 mV.
+     - medium
+     - Lower the sigma or trim the offset before the search, and run the offset at every
+       corner with more samples.
+     - ``offset`` at every corner.
+     - open, not built.
+   * - T5
+     - The boost figure implied a half unit of 0.19 units.
+     - medium
+     - Make the half unit exactly half a unit.
+     - gm with only the half unit toggled.
+     - not confirmed. Two unit sinks in series for the half unit moved the boost figure by
+       0.02 %, so the half-width sink was not the cause. The figure went from 1.55 to 1.02 %
+       when the boost device went from 3.8 to 1.4 um, not in proportion to its width, which
+       was not traced further.
+   * - T6
+     - A 1 mV kickback and the low-pass reference's settling after an MSB step now cost up to
+       0.36 % of f0.
+     - medium
+     - Hold kickback to 0.5 mV and budget the reference's settling.
+     - The comparator bench with its loads; Z's DC across an MSB step.
+     - open, not built.
+   * - T7
+     - The comparator's noise is not in the budget.
+     - medium
+     - Estimate it from .noise and add it to the model.
+     - The comparator .noise estimate at fast_hot.
+     - open (the model is listed).
+   * - T8
+     - Tone DAC units at W/L = 4/2 and half the current are about four times slower.
+     - medium
+     - Switch at the drain, or measure the delay.
+     - The tone's phase against the clock.
+     - withdrawn with T3. The calibration setting keeps the tone DAC's units.
+   * - T9
+     - Noise at fast_hot was not shown for the revised OTA.
+     - medium
+     - Run .noise at the held code at fast_hot.
+     - ``cal.noise_pa`` at fast_hot on the extracted core.
+     - run. 2.77, 2.36 and 3.36 pA/rtHz at tt, slow_cold and fast_hot on the extracted core,
+       at the held code.
+   * - T10
+     - The 30 samples centre the comparator near +1.6 to +1.7 mV, above the designed +1.3 mV.
+     - low
+     - Report the threshold at each corner and trim L to it.
+     - The threshold on nominal devices at every corner.
+     - open, not built.
+   * - T11
+     - X and Y should swing about twice Z at f0, not 2.9 times.
+     - low
+     - Recheck the figure.
+     - .ac of X against Z at f0.
+     - open. The 2.9 came from the architecture's ratio of 0.58 to 0.2 V and was not measured.
+   * - C1
+     - The budget with Z's tone halved sums to about 3.5 % at fast_hot.
+     - high
+     - Trim the comparator offset at reset, or add a seventh bit with a quarter unit.
+     - A calibration at fast_hot over mismatch seeds.
+     - confirmed in kind (f0 missed at every corner).
+   * - C2
+     - The comparator sigma was measured at tt only.
+     - medium
+     - Budget with its upper bound, or trim.
+     - ``offset`` at every corner.
+     - open, not built.
+   * - C3
+     - A threshold made by a length ratio does not track the harmonics over the corners.
+     - medium
+     - Derive the threshold from a current, if its residual exceeds 0.3 mV.
+     - The threshold at every corner.
+     - open, not built.
+   * - C4
+     - The copy of the Z cascode adds 0.12 pF on the fold node, about 0.4 ns of lag during the
+       search (+0.06 to +0.12 % of f0).
+     - low
+     - Carry it in the budget.
+     - Phase from W to Z with CAL high.
+     - open. Too small to explain the miss.
+   * - C5
+     - When CAL rises, 5.5 uA leaves Z as a step, and the 20 kHz reference carries up to
+       0.46 mV of it into the first bits.
+     - medium
+     - Raise CAL before the tone and hold the low-pass fast for about 5 us.
+     - The reference node in a fast_hot transient.
+     - open, not built.
+   * - C6
+     - Once quantization and boost are taken out, the trial with the tone DAC halved still read
+       f0 1.0 % high at tt and 2.6 % at slow_cold, much as the plan at the full tone did. A
+       voltage error would have doubled, so the term behaves as a delay of 10 to 18 ns.
+     - high
+     - Separate the terms before calling the budget closed.
+     - A calibration with the code forced to f0 = 1 MHz, recording the strobe-to-crossing time
+       and the voltage at the strobe.
+     - open. The attempt held f0 3.4 to 6.0 % high at every corner, the largest error of the
+       three attempts. The term was not separated.
+   * - C7
+     - The copy's drain sits near VSS and the Z cascode's near VREF, so Z gets about 43 % of
+       the fold current.
+     - low
+     - Tie the copy's drain near VREF, or budget the ratio.
+     - .op with CAL high.
+     - not measured with .op. Z carried 0.081 to 0.087 V peak in the last bits of the
+       search, against 0.086 to 0.11 V planned.
+   * - C8
+     - The CAL edge kicks the filtered cascode line by about 7 mV.
+     - low
+     - None unless it is still 2 mV off at the first decision.
+     - VBC in the calibration transient.
+     - open, not probed.

@@ -491,7 +491,7 @@ in it and worked it by hand. Its findings:
        its own bench, and keep the corners in parallel.
      - The clean-clone run of ``.ci/run``.
      - open. signoff runs the three corners in parallel; the clean-clone run of ``.ci/run``
-       took 41 minutes
+       took 47 minutes with the resized C1 and C2 (41 before)
 
 Review of the third noise attempt
 ---------------------------------

@@ -52,14 +52,14 @@ follower's phase margin on the extracted core alone.
 
 | core, drawn and extracted | value |
 | --- | --- |
-| area (`core.area_um2`) | 215,764 um^2 |
-| wiring capacitance (`core.wiring_fF`) | 11,780 fF |
-| follower phase margin on core alone (`pm.pm_deg`, `signoff/core.toml`) | 76.3, 84.9 and 74.5 deg at tt, slow_cold and fast_hot |
+| area (`core.area_um2`) | 212,488 um^2 |
+| wiring capacitance (`core.wiring_fF`) | 11,608 fF |
+| follower phase margin on core alone (`pm.pm_deg`, `signoff/core.toml`) | 76.3, 84.8 and 74.4 deg at tt, slow_cold and fast_hot |
 
 ![core layout](doc/core_layout.png)
 
 The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
-which took 41 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
+which took 47 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
 every bench, so each figure that involves core comes from the extracted layout. The run's own
 messages call every row of this configuration of kind models "on the schematic", but its
 netlist holds the flat extracted core. The OTA tail DAC, the tone DAC, the phase
@@ -69,17 +69,17 @@ row that failed is on `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.67 % | +2.14 % | +0.34 % | extracted | met |
-| held code, half unit on (`cal.held_code`) | | 34 | 60 | 15 | extracted | |
-| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | -13.5 % | -26.9 % | +4.7 % | extracted | |
+| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +1.08 % | +1.57 % | +0.67 % | extracted | met |
+| held code, half unit on (`cal.held_code`) | | 19 | 37 | 5 | extracted | |
+| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | +0.5 % | -14.9 % | +21.4 % | extracted | |
 | calibration time after release (`cal.cal_time_us`) | 48 us | 44.1 us | 44.1 us | 44.1 us | extracted | met |
-| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 342 uA | 383 uA | 302 uA | extracted | met |
-| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.18 % | 0.81 % | 0.20 % | extracted | met |
-| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.95 | 5.17 | 6.86 | extracted | missed, pending |
-| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 456 kHz | 394 kHz | 520 kHz | extracted | met |
+| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 295 uA | 318 uA | 269 uA | extracted | met |
+| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.19 % | 0.74 % | 0.22 % | extracted | met |
+| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 6.08 | 5.25 | 7.03 | extracted | missed after three attempts, pending |
+| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 526 kHz | 459 kHz | 591 kHz | extracted | met |
 | follower phase margin (`pm.pm_deg`) | 55 deg | 76 deg | 85 deg | 74 deg | extracted | met |
-| W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 71 deg | extracted | met |
-| power-up settling, reset held (`startup.settle_us`) | 20 us | 12.9 us | 13.2 us | 10.6 us | extracted | met |
+| W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 72 deg | extracted | met |
+| power-up settling, reset held (`startup.settle_us`) | 20 us | 12.8 us | 13.2 us | 9.9 us | extracted | met |
 | follower gain at 0.58 V peak against small signal (`follower.follower_gain_error_pct`) | within 0.2 % | -0.08 % | -0.14 % | -0.03 % | schematic | met |
 | tail DAC smallest step, 30 seeds (`dac.tail_min_step_lsb`) | above 0 | 0.74 LSB | | | schematic | met |
 | tone DAC smallest step, 30 seeds (`dac.tone_min_step_lsb`) | above 0 | 0.91 LSB | | | schematic | met |
@@ -87,18 +87,22 @@ row that failed is on `signoff/pending`.
 
 The noise breakdown at the held code (`cal.noise_*_pa`, extracted core, grouped by the
 block of each device's nets) is, in pA/rtHz at tt, slow_cold and fast_hot: OTA with its tail
-5.61, 4.88 and 6.44, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.89,
-0.85 and 1.16, bias 0.71, 0.47 and 0.88, R 0.90, 0.76 and 1.05. The `noise` bench prints the
+5.74, 4.97 and 6.61, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.90,
+0.86 and 1.17, bias 0.72, 0.48 and 0.93, R 0.90, 0.76 and 1.05. The `noise` bench prints the
 same groups at the reset code. The noise is an estimate from .noise of a clocked circuit at
 its held state: ngspice has no periodic noise analysis.
 
-The noise row is missed, by the OTA. A revision of the OTA with segmented degenerated mirrors,
-a deep-n-well pair and C2 of 20 pF reached 2.91 and 2.51 pA/rtHz at tt and slow_cold on the
-schematic, but its compression under the calibration tone moved the calibrated f0 to +2.4 and
-+3.7 %, so it is not in the product (see `doc/notes/ota-noise.rst`). The drawn core also adds
-capacitance at Z and Y that the schematic's estimates missed, so the reset code sits 13.5 %
-low at tt and slow_cold holds code 60 of 63 (design review X1). The stretch row for f0
-(1.5 %) is missed at slow_cold and the stretch row for noise (2.5 pA/rtHz) at every corner.
+The noise row is missed, by the OTA, and stays listed after three recorded attempts. The
+revised OTA (segmented degenerated mirrors, a deep-n-well pair and C2 of 20 pF) reached 2.91
+and 2.51 pA/rtHz at tt and slow_cold on the schematic in the second attempt, and 2.77, 2.36
+and 3.36 pA/rtHz on the extracted core in the third, where the current follower passes half
+of the calibration tone to Z while the search runs. Both held the calibrated f0 past 3 %
+(+2.4 and +3.7 % in the second, +6.0, +5.5 and +3.4 % in the third), so neither is in the
+product. Their records are the notes on the OTA revision for noise and on the calibration
+setting of the current follower, and the review of the third attempt is in the design review.
+C1 and C2 are sized for the extracted core, so the reset code centres f0 at tt (design review
+X1). The stretch row for f0 (1.5 %) is missed at slow_cold and the stretch row for noise
+(2.5 pA/rtHz) at every corner.
 
 Two planted faults are rerun by every sign-off: the follower's handover switch wired to one
 side of its fold (`tests/faults/handover_switch_one_side.patch`, caught by the follower gain
@@ -125,7 +129,7 @@ The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`) and prints the open items. The calibration
 bench on the extracted core takes about 40 minutes a corner, so the whole
-run took 41 minutes on 8 cores from a clean clone:
+run took 47 minutes on 8 cores from a clean clone:
 
     make check
 

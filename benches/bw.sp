@@ -14,14 +14,21 @@ cmix in 0 1p
 cload z 0 0.5p
 iin 0 in dc 0 ac 1
 
-* RESET CODE 010011, TONE AND STROBE OFF
-vhigh high 0 {vdd}
-rd0 high d0 500
-rd1 high d1 500
-rd2 0 d2 500
-rd3 0 d3 500
-rd4 high d4 500
-rd5 0 d5 500
+* CODE, HALF UNIT, TONE AND STROBE OFF
+* The reset code 010011 gives the bandwidth row. Codes 0 and 63 give its spread over the codes.
+.param code=19
+vcode0 c0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+rd0 c0 d0 500
+rd1 c1 d1 500
+rd2 c2 d2 500
+rd3 c3 d3 500
+rd4 c4 d4 500
+rd5 c5 d5 500
 rh 0 h 500
 rten 0 ten 500
 rcen 0 cen 500
@@ -46,8 +53,12 @@ rt13 0 t13 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 400 100k 10meg
-let zt = mag(v(z))
-wrdata response.txt zt
+foreach c 0 19 63
+  alterparam code = $c
+  reset
+  ac dec 400 100k 10meg
+  let zt = mag(v(z))
+  wrdata response_code{$c}.txt zt
+end
 .endc
 .end

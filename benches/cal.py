@@ -15,17 +15,18 @@ TONE_PINS = [f"t{i}" for i in range(14)]
 CODE_PINS = [f"d{i}" for i in range(6)]
 
 # TIMING
-RAMP = 5e-6             # supply ramp, 0 to VDD
-RELEASE = 0.9 * RAMP + 20e-6    # reset released 20 us after VDD reaches 90 %
+# The search starts from the operating point with reset held; the startup bench shows power-up.
+CLOCK_START = 0.5e-6
+RELEASE = 2e-6          # reset released after twelve clock periods
 QUIET = 8e-6            # PRE held after release
 LIMIT = 48e-6
 CLOCK = 125e-9
 STOP = RELEASE + LIMIT + 4e-6
 F_TARGET = 1e6
 
-def fixture(vdd, ramp):
+def fixture(vdd):
     """The top with its bench loads, supply and reference current."""
-    supply = f"pwl(0 0 {RAMP} {vdd})" if ramp else f"dc {vdd}"
+    supply = f"dc {vdd}"
     pins = " ".join(["in z iref clk cmp", *CODE_PINS, "h", *TONE_PINS, "ten cen pre vdd 0"])
     return f"""
 .include {os.environ['SIGNOFF_HEADER']}
@@ -58,9 +59,9 @@ def calibration_deck(vdd):
     drivers = "\n".join(f"rd_{pin} a_{pin} {pin} 500" for pin in outputs if pin != "done")
     analog = " ".join(f"a_{pin}" if pin != "done" else "done" for pin in outputs)
     return f"""* calibration transient
-{fixture(vdd, ramp=True)}
+{fixture(vdd)}
 * CLOCK AND RESET
-vclk clks 0 pulse(0 {vdd} {RAMP} 1n 1n {CLOCK / 2 - 1e-9} {CLOCK})
+vclk clks 0 pulse(0 {vdd} {CLOCK_START} 1n 1n {CLOCK / 2 - 1e-9} {CLOCK})
 rclk clks clk 200
 vrst rstn 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {vdd})
 
@@ -93,11 +94,11 @@ def small_signal_deck(vdd, code, half, amplitude=0.0, frequency=F_TARGET):
 noise v(z) iin lin 1 {F_TARGET} {F_TARGET} 1
 setplot noise1
 print all > noise_parts.txt
-tran 2n {30 / frequency} {10 / frequency} 2n
+tran 2n {17 / frequency} {6 / frequency} 2n
 wrdata distortion.txt v(z)
 """ if amplitude else ""
     return f"""* small-signal runs at code {code}, half unit {half}
-{fixture(vdd, ramp=False)}
+{fixture(vdd)}
 {static_inputs(vdd, code, half)}
 iin 0 in dc 0 ac 1 sin(0 {amplitude} {frequency})
 .options sparse

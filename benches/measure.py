@@ -185,6 +185,21 @@ def mean_supply_current(time, source_current, start, stop):
     return float(-np.trapezoid(source_current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+# SPREAD OVER CODES
+def code_spread_percent(reference, others):
+    """Worst relative departure of the other values from the reference, in percent, with its sign."""
+    values = [reference, *others]
+    if not others or any(value is None for value in values):
+        raise MeasureError("the spread needs a reference and at least one other value")
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise MeasureError("a value of the spread is not a number") from None
+    if not all(math.isfinite(value) for value in values) or values[0] <= 0:
+        raise MeasureError("the spread needs finite values and a positive reference")
+    departures = [100 * (value / values[0] - 1) for value in values[1:]]
+    return max(departures, key=abs)
+
 
 # NOISE SUMMARY
 NOISE_GROUPS = [

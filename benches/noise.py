@@ -13,7 +13,7 @@ RESET_CODE = 19
 
 def noise_deck(vdd, code, half):
     return f"""* noise summary at code {code}, half unit {half}
-{cal.fixture(vdd, ramp=False)}
+{cal.fixture(vdd)}
 {cal.static_inputs(vdd, code, half)}
 iin 0 in dc 0 ac 1
 .options sparse

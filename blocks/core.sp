@@ -9,12 +9,13 @@ xota Z VREF op Y TB TH T0 T1 T2 T3 T4 T5 IBO VDD VSS ota
 
 * FILTER PASSIVES
 xr X Z VSS sky130_fd_pr__res_high_po w=2 l=122
-* 10.45 pF of MIM. The OTA array, the FTFN and the drawn wiring add about 4.6 pF at Z, so that the
-* reset code centres f0 at tt on the extracted core.
-xc1 Z VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=65.3
-* Rlead (1.96 kohm) leads by 6 degrees at 1 MHz, which cancels the OTA (4.2) and the follower (1.8) at tt
-xrlead Y yc VSS sky130_fd_pr__res_high_po w=5 l=28.8
-* 8.5 pF of MIM. Y and yc carry about 1.1 pF more once drawn.
-xc2 yc VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=60.8
+* 8.05 pF of MIM. The OTA array, the FTFN and the drawn wiring add about 4.6 pF at Z, which
+* puts the bandwidth near 525 kHz at tt on the extracted core.
+xc1 Z VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=50.3
+* Rlead (200 ohm) balances the shared mirror's lag over the codes, so the bandwidth at codes 0 and
+* 63 stays within 2.5 % of the reset code's. A larger Rlead widens the band at the high codes.
+xrlead Y yc VSS sky130_fd_pr__res_high_po w=5 l=1.8
+* 10.3 pF of MIM, so that the reset code centres f0 at tt. Y and yc carry about 1.1 pF more once drawn.
+xc2 yc VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=73.7
 
 .ends

@@ -59,6 +59,30 @@ def test_falling_frequencies_fail():
         measure.peak(frequency, band_pass(frequency))
 
 
+# SPREAD OVER CODES
+def test_code_spread_of_known_bandwidths():
+    frequency = np.logspace(5, 7, 401)
+    widths = {code: measure.bandwidth(frequency, band_pass(frequency, bandwidth=bw))
+              for code, bw in ((0, 470e3), (19, 490e3), (63, 520e3))}
+    width = {code: high - low for code, (low, high) in widths.items()}
+    spread = measure.code_spread_percent(width[19], [width[0], width[63]])
+    assert spread == pytest.approx(100 * (520 / 490 - 1), rel=5e-3)
+
+
+def test_code_spread_keeps_the_sign_of_the_worse_end():
+    assert measure.code_spread_percent(500, [450, 520]) == pytest.approx(-10.0)
+    assert measure.code_spread_percent(500, [520, 450]) == pytest.approx(-10.0)
+    assert measure.code_spread_percent(500, [480, 560]) == pytest.approx(12.0)
+    assert measure.code_spread_percent(500, [560, 480]) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("reference, others", [(500, []), (None, [490]), (500, [None]), (0, [490]),
+                                                (500, [float("nan")]), (500, ["wide"])])
+def test_code_spread_refuses_missing_or_garbled_values(reference, others):
+    with pytest.raises(measure.MeasureError):
+        measure.code_spread_percent(reference, others)
+
+
 # DISTORTION
 def test_thd_of_known_harmonics():
     time = np.sort(np.random.default_rng(7).uniform(0, 12e-6, 6000))

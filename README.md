@@ -112,11 +112,12 @@ flow, the datasheet, the other two faults and the recorded make targets are not 
 
 ## Using it
 
-The main job runs the whole circuit with the logic at the typical corner:
-the supply ramps, reset is released 20 us after VDD reaches 90 %, the search
-runs, and the bench then measures f0, noise and THD at the held code. It
-prints the held code (`held_code`), f0 (`f0_khz`, `f0_err_pct`) and the
-calibration time (`cal_time_us`).
+The main job runs the whole circuit with the logic at the typical corner.
+The transient starts from the operating point with reset held, reset is
+released at 2 us, the search runs, and the bench then measures f0, noise
+and THD at the held code. It prints the held code (`held_code`), f0
+(`f0_khz`, `f0_err_pct`) and the calibration time (`cal_time_us`).
+Power-up with reset held is the `startup` bench's job.
 
     make calibrate
 

@@ -87,7 +87,7 @@ First review
        490 kHz.
      - ``bw.bw_khz`` at every corner; ``pm`` prints the closed follower's
        phase at 1 MHz.
-     - fixed. ``bw.bw_khz`` 394 to 520 kHz with the extracted core; the closed follower lags 2.0 to 2.5 deg at 1 MHz, cancelled in part by Rlead
+     - fixed. ``bw.bw_khz`` 455 to 592 kHz with the extracted core, with C1 at 8.05 pF and Rlead at 200 ohm sized for the spread over the codes (L2); the closed follower lags 2.0 to 2.5 deg at 1 MHz
    * - R8
      - The f0 error budget was sized at tt, where 1 % of f0 is 8 mV at the
        strobe, but at fast_hot it is 5.5 mV.
@@ -337,18 +337,25 @@ results in the README), unless it names the schematic.
      - Mirrors at constant current density (segmented), poles above 30 MHz, Rlead to match.
      - A project row on the ``bw`` bench, the bandwidth at codes 0 and 63 within 5 % of the
        reset code's.
-     - open (listed as ``bw-code-spread``). The segmented mirrors of the second attempt gave
-       +1.4, +4.4 and -4.6 % on the schematic and +3.4, +6.5 and -10.0 % once drawn and
-       extracted in the third; the product has one shared mirror.
+     - fixed by sizing, with the shared mirror kept. Rlead's damping follows gm while the shared
+       mirror's lag takes away a nearly constant damping, so Rlead is now 200 ohm, C1 8.05 pF
+       and C2 10.3 pF (note on the bandwidth against code). Row ``bw_code_spread``: -2.5, -2.0
+       and -2.1 % at tt, slow_cold and fast_hot on the extracted core. The segmented mirrors of
+       the second and third attempts gave +1.4, +4.4 and -4.6 % on the schematic and +3.4,
+       +6.5 and -10.0 % extracted.
    * - L3
      - The OTA tail node reaches 0.128 V at Z's trough at slow_cold against 0.15 V.
      - high
      - Deep-n-well pair with its body on its sources at VREF = 0.57 VDD.
      - Row ``tail_headroom``.
-     - open (listed). 0.057 V at slow_cold with the first-cut pair and the revised bias
-       (``ota_gm``, schematic). A deep-n-well nfet was drawn and extracted on its own with its
-       body on its own net (note on the deep n-well trial). The deep-n-well pair of the second
-       and third attempts gave 0.157 and 0.164 V at slow_cold, but it is not in the product.
+     - open (listed after three recorded attempts). 0.057 V at slow_cold with the first-cut
+       pair and the revised bias (``ota_gm``, schematic). On the first-cut pair, the body on its
+       own source gave 0.070 V, a low-Vt pair 0.120 V and a low-Vt pair at twice the width
+       0.131 V, because the midpoint tail sits one Rs drop below the sources (note on the OTA
+       tail headroom at slow_cold). A deep-n-well nfet was drawn and extracted on its own with
+       its body on its own net (note on the deep n-well trial). The deep-n-well pair of the
+       second and third attempts gave 0.157 and 0.164 V at slow_cold, but it is not in the
+       product.
    * - L4
      - The follower's gain of the fundamental at 0.58 V peak is 0.3 to 1.7 % off its
        small-signal value, from a dip where the NMOS pair comes back on.
@@ -365,8 +372,8 @@ results in the README), unless it names the schematic.
      - Harder filtering of the FTFN's bias lines and the tail reference's gate line, the
        fold source's degeneration kept.
      - The noise shares printed by ``cal`` at fast_hot.
-     - open. At fast_hot the current follower gives 1.51, the follower with Rlead 1.16 and the
-       bias 0.88 pA/rtHz (extracted core, held code). The fold source's resistor alone is
+     - open. At fast_hot the current follower gives 1.51, the follower with Rlead 1.13 and the
+       bias 0.80 pA/rtHz (extracted core, held code). The fold source's resistor alone is
        1.19, limited by Z's peak at slow_cold.
    * - L6
      - IBO sits at 0.22 V at slow_cold, below its port window, and the O- conductance is
@@ -431,7 +438,8 @@ results in the README), unless it names the schematic.
      - ``cal.f0_pretrim_err_pct`` and ``cal.held_code`` at every corner.
      - fixed. C1's MIM is 10.45 pF, C2's 8.5 pF and Rlead 1.96 kohm. The reset code is now
        +0.5, -14.9 and +21.4 % at tt, slow_cold and fast_hot, and the search holds codes 19, 37
-       and 5 (``cal``, extracted core).
+       and 5 (``cal``, extracted core). With C1 at 8.05 pF, C2 at 10.3 pF and Rlead at 200 ohm
+       (L2) the reset code gives +0.04, -15.0 and +20.2 % and the search holds 19, 38 and 5.
 
 Review of the changed plan
 --------------------------
@@ -473,7 +481,9 @@ in it and worked it by hand. Its findings:
        and C2 for the extracted capacitance (X1).
      - A short fixed-seed mismatch run of the calibration at slow_cold; the 200-seed record.
      - open (the 200-seed record is listed as ``make-mismatch-200``). With C1 and C2 resized
-       (X1) slow_cold holds code 37 and f0 lands +1.57 %.
+       (X1) slow_cold held code 37 and f0 landed +1.57 %. With Rlead and C1 made smaller for the
+       bandwidth over the codes (L2) it holds 38 and lands +2.19 %, so the margin for mismatch
+       is smaller.
    * - P3
      - A model without the OTA's gm under the tone holds code 56 at slow_cold and -0.2 to
        -0.4 %, against +2.14 % on transistors, so the model's agreement row would fail.
@@ -490,8 +500,10 @@ in it and worked it by hand. Its findings:
      - Start the search from an operating point saved with reset held, with power-up shown by
        its own bench, and keep the corners in parallel.
      - The clean-clone run of ``.ci/run``.
-     - open. signoff runs the three corners in parallel; the clean-clone run of ``.ci/run``
-       took 47 minutes with the resized C1 and C2 (41 before)
+     - open. The search now starts from the operating point with reset held and the THD run
+       is 17 periods long, so the transient takes about 28 minutes a corner with the three
+       corners together. The clean-clone run of ``.ci/run`` took 36 minutes (47 before), over
+       the 30-minute aim.
 
 Review of the third noise attempt
 ---------------------------------

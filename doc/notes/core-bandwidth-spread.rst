@@ -38,5 +38,9 @@ Fix
 ---
 
 C1 is 8.05 pF of MIM (80 by 50.3 um), C2 10.3 pF (70 by 73.7 um) and Rlead 200 ohm (w = 5,
-l = 1.8). The smaller C1 also lowers the OTA's share of the input noise, which is referred to
-the input through the Z node's capacitance.
+l = 1.8). In the clean-clone run of ``.ci/run`` (extracted core) the spread is -2.5, -2.0 and
+-2.1 % at tt, slow_cold and fast_hot. The smaller C1 also lowers the OTA's share of the input
+noise, which is referred to the input through the Z node's capacitance. The noise went from
+6.08, 5.25 and 7.03 to 5.16, 4.48 and 5.98 pA/rtHz. The calibrated f0 moved from +1.08,
++1.57 and +0.67 % to +0.60, +2.19 and -0.32 %, and the search now holds codes 19, 38 and 5.
+The higher f0 error at slow_cold was not traced.

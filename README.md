@@ -9,7 +9,7 @@ grounded capacitors C1 and C2 sets
     Vz/Iin = (s/C1) / (s^2 + s/(C1 R) + gm/(C1 C2 R))
 
 so R sets the peak transimpedance (20 kohm), C1 R the bandwidth (about
-490 kHz), and the OTA's gm moves f0 without moving the bandwidth. After
+525 kHz), and the OTA's gm moves f0 without moving the bandwidth. After
 reset a successive-approximation search injects a 1 MHz staircase tone at
 IN, reads the sign of Z at the tone's rising zero crossing with a
 StrongARM comparator, and sets the OTA's tail current so that f0 lands on
@@ -52,14 +52,14 @@ follower's phase margin on the extracted core alone.
 
 | core, drawn and extracted | value |
 | --- | --- |
-| area (`core.area_um2`) | 212,488 um^2 |
-| wiring capacitance (`core.wiring_fF`) | 11,608 fF |
-| follower phase margin on core alone (`pm.pm_deg`, `signoff/core.toml`) | 76.3, 84.8 and 74.4 deg at tt, slow_cold and fast_hot |
+| area (`core.area_um2`) | 214,286 um^2 |
+| wiring capacitance (`core.wiring_fF`) | 11,562 fF |
+| follower phase margin on core alone (`pm.pm_deg`, `signoff/core.toml`) | 77.2, 85.8 and 75.1 deg at tt, slow_cold and fast_hot |
 
 ![core layout](doc/core_layout.png)
 
 The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
-which took 47 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
+which took 36 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
 every bench, so each figure that involves core comes from the extracted layout. The run's own
 messages call every row of this configuration of kind models "on the schematic", but its
 netlist holds the flat extracted core. The OTA tail DAC, the tone DAC, the phase
@@ -69,26 +69,27 @@ row that failed is on `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +1.08 % | +1.57 % | +0.67 % | extracted | met |
-| held code, half unit on (`cal.held_code`) | | 19 | 37 | 5 | extracted | |
-| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | +0.5 % | -14.9 % | +21.4 % | extracted | |
+| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.60 % | +2.19 % | -0.32 % | extracted | met |
+| held code, half unit on (`cal.held_code`) | | 19 | 38 | 5 | extracted | |
+| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | +0.04 % | -15.0 % | +20.2 % | extracted | |
 | calibration time after release (`cal.cal_time_us`) | 48 us | 44.1 us | 44.1 us | 44.1 us | extracted | met |
-| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 295 uA | 318 uA | 269 uA | extracted | met |
-| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.19 % | 0.74 % | 0.22 % | extracted | met |
-| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 6.08 | 5.25 | 7.03 | extracted | missed after three attempts, pending |
-| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 526 kHz | 459 kHz | 591 kHz | extracted | met |
-| follower phase margin (`pm.pm_deg`) | 55 deg | 76 deg | 85 deg | 74 deg | extracted | met |
+| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 295 uA | 321 uA | 269 uA | extracted | met |
+| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.24 % | 0.57 % | 0.23 % | extracted | met |
+| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.16 | 4.48 | 5.98 | extracted | missed after three attempts, pending |
+| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 525 kHz | 455 kHz | 592 kHz | extracted | met |
+| bandwidth at codes 0 and 63 against the reset code (`bw.bw_code_spread_pct`) | within 5 % | -2.5 % | -2.0 % | -2.1 % | extracted | met |
+| follower phase margin (`pm.pm_deg`) | 55 deg | 77 deg | 86 deg | 75 deg | extracted | met |
 | W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 72 deg | extracted | met |
-| power-up settling, reset held (`startup.settle_us`) | 20 us | 12.8 us | 13.2 us | 9.9 us | extracted | met |
+| power-up settling, reset held (`startup.settle_us`) | 20 us | 13.3 us | 13.1 us | 10.8 us | extracted | met |
 | follower gain at 0.58 V peak against small signal (`follower.follower_gain_error_pct`) | within 0.2 % | -0.08 % | -0.14 % | -0.03 % | schematic | met |
 | tail DAC smallest step, 30 seeds (`dac.tail_min_step_lsb`) | above 0 | 0.74 LSB | | | schematic | met |
 | tone DAC smallest step, 30 seeds (`dac.tone_min_step_lsb`) | above 0 | 0.91 LSB | | | schematic | met |
-| OTA source node at Z's trough (`ota_gm.tail_node_min_v`) | 0.15 V | 0.19 V | 0.06 V | 0.34 V | schematic | missed, pending |
+| OTA source node at Z's trough (`ota_gm.tail_node_min_v`) | 0.15 V | 0.19 V | 0.06 V | 0.34 V | schematic | missed after three attempts, pending |
 
 The noise breakdown at the held code (`cal.noise_*_pa`, extracted core, grouped by the
 block of each device's nets) is, in pA/rtHz at tt, slow_cold and fast_hot: OTA with its tail
-5.74, 4.97 and 6.61, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.90,
-0.86 and 1.17, bias 0.72, 0.48 and 0.93, R 0.90, 0.76 and 1.05. The `noise` bench prints the
+4.78, 4.15 and 5.51, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.86,
+0.83 and 1.13, bias 0.63, 0.42 and 0.80, R 0.90, 0.76 and 1.05. The `noise` bench prints the
 same groups at the reset code. The noise is an estimate from .noise of a clocked circuit at
 its held state: ngspice has no periodic noise analysis.
 
@@ -100,8 +101,11 @@ of the calibration tone to Z while the search runs. Both held the calibrated f0 
 (+2.4 and +3.7 % in the second, +6.0, +5.5 and +3.4 % in the third), so neither is in the
 product. Their records are the notes on the OTA revision for noise and on the calibration
 setting of the current follower, and the review of the third attempt is in the design review.
-C1 and C2 are sized for the extracted core, so the reset code centres f0 at tt (design review
-X1). The stretch row for f0 (1.5 %) is missed at slow_cold and the stretch row for noise
+C1 (8.05 pF), C2 (10.3 pF) and Rlead (200 ohm) are sized for the extracted core, so the
+bandwidth holds within 2.5 % over the codes and the reset code centres f0 at tt (note on the
+bandwidth against code). The OTA tail node's headroom at slow_cold is missed after three
+recorded attempts on the first-cut pair (note on the OTA tail headroom at slow_cold). The
+stretch row for f0 (1.5 %) is missed at slow_cold and the stretch row for noise
 (2.5 pA/rtHz) at every corner.
 
 Two planted faults are rerun by every sign-off: the follower's handover switch wired to one
@@ -129,8 +133,9 @@ about half a minute a corner:
 The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`) and prints the open items. The calibration
-bench on the extracted core takes about 40 minutes a corner, so the whole
-run took 47 minutes on 8 cores from a clean clone:
+bench on the extracted core takes about 28 minutes a corner with the three
+corners running together, so the whole run took 36 minutes on 8 cores from
+a clean clone, over the 30-minute aim:
 
     make check
 

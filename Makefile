@@ -39,9 +39,16 @@ calibrate: logic gds
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; a FAIL or ERROR stops make
+# every configuration in signoff/, whole and side by side; a FAIL or ERROR fails make
 signoff: logic gds
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"

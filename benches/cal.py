@@ -77,12 +77,15 @@ abridge_out [{digital}] [{analog}] from_logic
 {drivers}
 rdone done 0 1meg
 
+* Trapezoidal steps are longer than gear's on the search and gave the same decisions at tt.
+.options method=trap
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(z) v(xdut.x) v(xdut.xcore.y) v(done) v(h) {" ".join(f"v({pin})" for pin in CODE_PINS)} i(vsup)
-tran 2n {STOP} 0 10n
+tran 2n {STOP} 0 20n
 wrdata calibration.txt v(z) v(xdut.x) v(xdut.xcore.y) v(done) v(h) {" ".join(f"v({pin})" for pin in CODE_PINS)} i(vsup)
 .endc
 .end

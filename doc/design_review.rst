@@ -500,10 +500,11 @@ in it and worked it by hand. Its findings:
      - Start the search from an operating point saved with reset held, with power-up shown by
        its own bench, and keep the corners in parallel.
      - The clean-clone run of ``.ci/run``.
-     - open. The search now starts from the operating point with reset held and the THD run
-       is 17 periods long, so the transient takes about 28 minutes a corner with the three
-       corners together. The clean-clone run of ``.ci/run`` took 36 minutes (47 before), over
-       the 30-minute aim.
+     - met. The search starts from the operating point with reset held (power-up stays with
+       the ``startup`` bench), runs with trapezoidal steps of up to 20 ns, and the THD run is 17
+       periods long. The calibration transient then takes about 21 minutes a corner beside the
+       other benches, and both configurations run side by side. The clean-clone run of
+       ``.ci/run`` took 28 minutes (47 before).
 
 Review of the third noise attempt
 ---------------------------------

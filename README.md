@@ -59,8 +59,9 @@ follower's phase margin on the extracted core alone.
 ![core layout](doc/core_layout.png)
 
 The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
-which took 36 minutes in all. Core is simulated as its extracted netlist (capacitance only) in
-every bench, so each figure that involves core comes from the extracted layout. The run's own
+which took 28 minutes in all with core's run beside it. Core is simulated as its extracted
+netlist (capacitance only) in every bench, so each figure that involves core comes from the
+extracted layout. The run's own
 messages call every row of this configuration of kind models "on the schematic", but its
 netlist holds the flat extracted core. The OTA tail DAC, the tone DAC, the phase
 detector and the bias block are schematics with estimated wire loads. The follower, `ota_gm`
@@ -132,10 +133,10 @@ about half a minute a corner:
 
 The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
-(`anobiq.toml` and `core.toml`) and prints the open items. The calibration
-bench on the extracted core takes about 28 minutes a corner with the three
-corners running together, so the whole run took 36 minutes on 8 cores from
-a clean clone, over the 30-minute aim:
+(`anobiq.toml` and `core.toml`, side by side) and prints the open items.
+The calibration bench on the extracted core takes about 25 minutes a
+corner with the other benches running beside it, so the whole run took
+28 minutes on 8 cores from a clean clone:
 
     make check
 

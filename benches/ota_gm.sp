@@ -65,6 +65,17 @@ foreach c 0 19 63
   let gm = -real(i(von))/1e-6
   let cin = -imag(i(vsig))/(2*pi*1e6)/1e-12
   echo "gm_code{$c}_us = $&gm"
+  let unit = gm/(25 + $c)
+  echo "gm_per_unit_code{$c}_us = $&unit"
+  if $c = 0
+    set unitlow = "$&unit"
+  end
+  if $c = 19
+    set unitmid = "$&unit"
+  end
+  if $c = 63
+    set unithigh = "$&unit"
+  end
   echo "inp_cap_code{$c}_pf = $&cin"
 
 * FUNDAMENTAL AT TWO LEVELS
@@ -82,12 +93,14 @@ foreach c 0 19 63
   reset
   save i(von) v(tb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
   tran 2n 8u 4u 2n
+  * ngspice reads < and > in a let as redirection, so minima are taken with lt and ge
   let lo = vecmin(v(tb))
   let k = 0
   foreach pair t0 t1 t2 t3 t4 t5
     let on = floor($c/2^k) - 2*floor($c/2^(k+1))
     if on > 0
-      let lo = vecmin(v($pair)) < lo ? vecmin(v($pair)) : lo
+      let segment = vecmin(v($pair))
+      let lo = segment*(segment lt lo) + lo*(segment ge lo)
     end
     let k = k + 1
   end
@@ -111,6 +124,14 @@ foreach c 0 19 63
 end
 echo "gm_compression_pct = $worstcomp"
 echo "tail_node_min_v = $tailmin"
+
+* GM PER UNIT AT THE ENDS AGAINST THE RESET CODE
+let spreadlow = 100*($unitlow/$unitmid - 1)
+let spreadhigh = 100*($unithigh/$unitmid - 1)
+let endlow = abs(spreadlow)
+let endhigh = abs(spreadhigh)
+let spread = spreadlow*(endlow ge endhigh) + spreadhigh*(endlow lt endhigh)
+echo "gm_unit_spread_pct = $&spread"
 
 * OUTPUT CONDUCTANCE AND SUPPLY AT CODE 19
 alterparam code = 19

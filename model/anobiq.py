@@ -2,8 +2,6 @@ import cmath
 import math
 from dataclasses import dataclass
 
-# calibrate(corner, offset=0.0, bits=BIT_UNITS, half_unit=HALF_UNIT, base=BASE_UNITS) -> (code, half, f0_hz)
-
 # TAIL DAC
 BASE_UNITS = 25
 BIT_UNITS = (1, 2, 4, 8, 16, 32)

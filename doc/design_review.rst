@@ -61,7 +61,10 @@ First review
      - A half unit in the tail DAC is turned on with done.
      - Logic sequence test (held state has the half unit on);
        ``cal.f0_err_pct``.
-     - fixed. The held state has the half unit on (logic test); f0 met at every corner with the extracted core
+     - fixed. The logic bench around the model (``logic.failures`` 0 over 76 cases) sweeps six targets
+       across the steps at codes 0, 19, 31 and 62 with two uneven laws and holds each within the
+       larger part of the step that the half unit leaves, and within a full step without it; f0 met at
+       every corner with the extracted core
    * - R5
      - The staircase's 7th and 9th harmonics add 2.3 to 2.9 mV at the
        strobe and hold f0 low by up to 0.5 %.
@@ -69,7 +72,9 @@ First review
      - A designed comparator threshold of about +2.6 mV.
      - ``offset.offset_mv`` (mean is the designed threshold, sigma is
        judged). Sizing by the model is open.
-     - built. Threshold mean +2.65 mV, sigma 0.99 mV over 30 seeds at tt; sizing by the model is open
+     - fixed. The model sizes the threshold at 3.28, 3.19 and 3.36 mV at tt, slow_cold and fast_hot
+       (``model`` bench, extracted core) against the built +2.65 mV mean (offset bench, tt), which
+       leaves under 0.5 ns at the strobe
    * - R6
      - A tail DAC cannot give both a 2 % step and a 0.76 to 1.40 span unless
        gm is proportional to the tail current, and a pre-trim figure read
@@ -78,7 +83,10 @@ First review
      - Segmented OTA of R1; 25 base units, nominal code 19, which is also
        the reset code.
      - ``cal.f0_pretrim_err_pct``; ``ota_gm`` gm per code.
-     - fixed in the schematic. gm 69.9, 124 and 249 uS at codes 0, 19 and 63 at tt (``ota_gm``); the reset code's f0 moved to -13.5 % at tt with the extracted core (see X1)
+     - fixed. The model bench gives f0(0)/f0(19) 0.750 and f0(63)/f0(19) 1.416 with a largest step
+       of 2.01 % at tt (.ac of the extracted core 0.752 and 1.419); gm per unit at codes 0 and 63 is
+       within 1.03 % of code 19's at every corner (row ``ota_gm_per_unit``); the reset code's f0 is
+       +0.04 % at tt
    * - R7
      - The loop's excess phase narrows the bandwidth by f0 a radian; a
        follower with 1.4 degrees of lag gives 377 kHz at slow_cold.
@@ -96,7 +104,8 @@ First review
        reference and kickback 1 mV, skew 1 ns.
      - ``offset.offset_mv`` sigma; ``cal.f0_err_pct`` at fast_hot. The
        200-seed calibration runs are open.
-     - built. Comparator sigma 0.99 mV; f0 +0.34 % at fast_hot with the extracted core; the 200-seed runs are open
+     - built. Comparator sigma 0.99 mV; f0 -0.32 % at fast_hot with the extracted core; the 200-seed
+       runs are recorded by ``make mismatch`` (model with transistor draws, see the README)
    * - R9
      - The OTA noise line used the tt divisor; at fast_hot the noise sum
        was 3.2 pA/rtHz against a 2.85 budget.
@@ -169,8 +178,10 @@ Second review of the plan
        the f0 that ``cal`` measures at the transistors' own held code, at
        each corner, and print the larger difference as
        ``model.f0_agree_pct``.
-     - Open until the model exists (``model`` in ``signoff/pending``).
-     - open
+     - ``model.f0_agree_pct`` (locked row).
+     - fixed. The larger difference is +0.004, -0.065 and +1.70 % at tt, slow_cold and fast_hot
+       (``model`` bench, extracted core). At fast_hot the model holds code 6 and the transistors
+       code 5 (note on the model's held code at fast_hot)
 
 Changes to the plan
 -------------------
@@ -421,7 +432,9 @@ results in the README), unless it names the schematic.
        +2.4 and +3.7 % at tt and slow_cold, which is why the attempt was not taken. The third
        attempt halved the tone on Z, which brought the loss to 0.75, 1.10 and 0.13 % against a
        boost of about 0.4 %, yet f0 came out 3.4 to 6.0 % high from a term that was not traced
-       (review of the third noise attempt, C6).
+       (review of the third noise attempt, C6). The model now sizes the boost for the first-cut OTA
+       from ``ota_gm``'s compression at each corner's search amplitude: a gm ratio of 1.0087, 1.0200
+       and 1.0092 at tt, slow_cold and fast_hot (``model`` bench). No boost is built.
    * - V4
      - A higher VREF puts X at 0.87 V at slow_cold, so the search's swing runs to 1.45 V.
      - medium

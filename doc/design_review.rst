@@ -174,9 +174,9 @@ Second review of the plan
        error in the model's phase detector moves both figures together and
        the agreement row passes while the calibrated frequencies differ.
      - high
-     - The model bench will also compare the model's calibrated f0 with
+     - The model bench also compares the model's calibrated f0 with
        the f0 that ``cal`` measures at the transistors' own held code, at
-       each corner, and print the larger difference as
+       each corner, and prints the larger difference as
        ``model.f0_agree_pct``.
      - ``model.f0_agree_pct`` (locked row).
      - fixed. The larger difference is +0.004, -0.065 and +1.70 % at tt, slow_cold and fast_hot

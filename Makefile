@@ -56,3 +56,26 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# The record targets write a CSV and a summary into records/, failures included, and fail on any failure.
+RECORD_JOBS ?= 3
+MISMATCH_FLAGS ?=
+TEMPERATURE_FLAGS ?=
+PLOTS ?= calibration,response,codes,noise
+CROSSINGS_FLAGS ?=
+
+.PHONY: temperature mismatch crossings datasheet
+
+temperature: logic gds
+	$(PYTHON) records/temperature.py --jobs $(RECORD_JOBS) $(TEMPERATURE_FLAGS)
+
+mismatch:
+	$(PYTHON) records/mismatch.py --jobs $(RECORD_JOBS) $(MISMATCH_FLAGS)
+
+crossings: logic gds
+	$(PYTHON) records/crossings.py --jobs $(RECORD_JOBS) $(CROSSINGS_FLAGS)
+
+datasheet: logic gds
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/make_plots.py --jobs $(RECORD_JOBS) --plots $(PLOTS)

@@ -86,6 +86,12 @@ row that failed is on `signoff/pending`.
 | tail DAC smallest step, 30 seeds (`dac.tail_min_step_lsb`) | above 0 | 0.74 LSB | | | schematic | met |
 | tone DAC smallest step, 30 seeds (`dac.tone_min_step_lsb`) | above 0 | 0.91 LSB | | | schematic | met |
 | OTA source node at Z's trough (`ota_gm.tail_node_min_v`) | 0.15 V | 0.19 V | 0.06 V | 0.34 V | schematic | missed after three attempts, pending |
+| OTA gm per unit at codes 0 and 63 against code 19 (`ota_gm.gm_unit_spread_pct`) | within 3 % | -0.97 % | -1.03 % | -0.99 % | schematic | met |
+| model's calibrated f0 against the transistors (`model.f0_agree_pct`) | within 2 % | +0.004 % | -0.065 % | +1.70 % | model, extracted | met |
+| logic bench around the model, failed checks (`logic.failures`) | 0 | 0 of 76 cases | | | Icarus | met |
+| unknown outputs after reset (`logic.unknown_outputs`) | 0 | 0 | | | Icarus | met |
+| routing and DRC violations (`flow.violations`) | 0 | 0 | | | OpenROAD, sky130hd | met |
+| worst slack, slow and fast corners, 5 % derate (`flow.slack_slow_ns`, `flow.slack_fast_ns`) | at least 0 | 0.909 ns and 0.199 ns (hold) | | | OpenROAD, sky130hd | met |
 
 The noise breakdown at the held code (`cal.noise_*_pa`, extracted core, grouped by the
 block of each device's nets) is, in pA/rtHz at tt, slow_cold and fast_hot: OTA with its tail
@@ -109,11 +115,73 @@ recorded attempts on the first-cut pair (note on the OTA tail headroom at slow_c
 stretch row for f0 (1.5 %) is missed at slow_cold and the stretch row for noise
 (2.5 pA/rtHz) at every corner.
 
-Two planted faults are rerun by every sign-off: the follower's handover switch wired to one
-side of its fold (`tests/faults/handover_switch_one_side.patch`, caught by the follower gain
-row) and each multi-finger gate bar drawn across its first finger only
-(`tests/faults/gate_bar_first_finger.patch`, caught by LVS). The model, the logic bench and
-flow, the datasheet, the other two faults and the recorded make targets are not built yet.
+Four planted faults are rerun by every sign-off, each a patch applied to a copy:
+
+| fault | slip | caught by |
+| --- | --- | --- |
+| `handover_switch_one_side` | the follower's handover switch wired to one side of its fold | follower gain row |
+| `ota_bit5_degeneration` | the 32-unit OTA segment's source resistors drawn at the 16-unit segment's length, which moves the model's gm per unit | `ota_gm_per_unit` row (-16.4 % at tt) |
+| `single_vote_clears_bit` | the logic clears a bit on one high vote instead of the majority of three | logic bench (27 failed checks) |
+| `gate_bar_first_finger` | each multi-finger gate bar drawn across its first finger only (`signoff/core.toml`) | LVS |
+
+## Model
+
+The Python model (`model/anobiq.py`) gives f0 and the bandwidth against code from gm per unit,
+C1, C2, R and Rlead, the input noise from the block noise terms, the phase detector's voltage at
+the strobe (the fundamental under the tone with its measured lag, the staircase's 7th and 9th
+harmonics, the comparator's threshold, sampling instant and offset), and the search bit by bit as
+the logic runs it. The `model` bench takes its parameters from block benches run at the same
+corner through the sign-off's netlist (passives, OTA, follower, the whole circuit's .ac at codes
+0, 19 and 63, .noise, the comparator alone, and one staircase run under the tone near the
+decision boundary), runs the transistors' own calibration beside them, and prints the larger of
+two differences as `model.f0_agree_pct`: the model's f0 against an .ac at the model's held code,
+and the model's calibrated f0 against the transistors' calibrated f0 at their own held code.
+The figures below come from `signoff sim signoff/anobiq.toml model` at each corner (extracted
+core).
+
+| figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| held code and calibrated f0, model | 19, +0.61 % | 38, +2.12 % | 6, +1.37 % |
+| held code and calibrated f0, transistors | 19, +0.60 % | 38, +2.19 % | 5, -0.32 % |
+| staircase harmonics at the strobe | 3.28 mV (-2.26 ns) | 3.19 mV (-1.96 ns) | 3.36 mV (-2.39 ns) |
+| designed comparator threshold for the harmonics | 3.28 mV | 3.19 mV | 3.36 mV |
+| tail reference boost for the OTA's compression at the search amplitude, gm ratio | 1.0087 | 1.0200 | 1.0092 |
+
+The comparator is built with a threshold whose mean is +2.65 mV at tt (offset bench), so about
+0.6 mV of the harmonic term is left, under 0.5 ns at the strobe. The boost is sized by the model
+and is not built into the first-cut OTA. At fast_hot the model holds one code above the
+transistors, which leaves 0.3 % of the 2 % row (note on the model's held code at fast_hot). The
+model leaves out REF's error against Z's mean, the comparator's kickback on Z, Z's DC shift under
+the tone, and any change of the large-signal lag with code away from the code where it is read.
+
+## Logic and flow
+
+The logic bench (`benches/logic.py`, `tests/logic/tb_cal_sar.sv`) runs `rtl/cal_sar.sv` in
+Icarus against a comparator that answers each strobe from the model's f0 table. Its 76 cases
+cover pre-trim spreads from -33 to +34 % (past both ends of the span), six targets across the
+steps at codes 0, 19, 31 and 62 with two uneven laws, a comparator stuck low and high (codes 63
+and 0, done after 354 clocks against 384), one wrong vote in each of the three places, and a
+reset 30, 100, 300 and 380 clocks after release. With the half unit the held error must be within
+the larger of the two parts that the half unit splits the step into, which is half a step for
+even weights. The same bench counts unknown outputs on every clock, during reset and after it.
+
+`flow/flow.py` runs the stock OpenROAD flow scripts on sky130hd (`flow/config.mk`, 140 cells) with
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, an 8 MHz clock and a
+5 % derate, then the kit's KLayout DRC deck, and times each corner with OpenSTA on the routed
+design. Hold is the worse check at both corners.
+
+## Records
+
+The long runs are make targets, each writing a CSV and a summary into `records/`:
+
+| target | record | result |
+| --- | --- | --- |
+| `make temperature` | `records/temperature.md` | one calibration at -40 C (tt, 1.8 V) holds code 16, +0.95 %; at that code f0 falls about 0.063 % a kelvin and leaves 3 % from 35 C up (-6.9 % at 85 C) |
+| `make mismatch` | `records/mismatch.md` | model on transistor draws, 200 seeds: worst +1.48 % at tt and +2.01 % at fast_hot, none outside 3 %, 38 of 200 outside 1.5 % at fast_hot |
+| `make crossings` | `records/crossings.md` | every block works at the four crossings; the OTA tail node misses 0.15 V at ss, 85 C (0.121 V) and at ss, -40 C with low R and C (0.084 V) |
+
+The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, the results by
+corner, the tuning range, the area and the main curves, drawn by `make datasheet`.
 
 ## Using it
 
@@ -142,6 +210,13 @@ corner with the other benches running beside it, so the whole run took
 
 `.ci/run` installs what the tests need and runs `make check`.
 
+The records and the datasheet's curves are made outside CI:
+
+    make temperature
+    make mismatch
+    make crossings
+    make datasheet
+
 ## Tools
 
 | tool | use |
@@ -153,6 +228,8 @@ corner with the other benches running beside it, so the whole run took
 | Python 3 with numpy and pytest | bench scripts and tests |
 | Magic 8.3 with the kit's device generators | draws core (`make gds`); signoff also runs it for DRC, extraction and LVS |
 | netgen, KLayout | LVS and the KLayout DRC deck inside signoff; KLayout's Python module (`$PYTHON_EXE`) draws `doc/core_layout.png` |
+| OpenROAD flow scripts (under `FLOW_HOME`) with Yosys and OpenROAD | the logic's place and route on sky130hd (`flow/flow.py`) |
+| matplotlib | the datasheet's curves, installed by `make datasheet` |
 
 ## Repository
 
@@ -161,8 +238,11 @@ corner with the other benches running beside it, so the whole run took
 | `blocks/` | one subcircuit a file, and the scripts that type out the regular ones |
 | `layout/` | the script that draws core, its deep n-well trial cell, and the layout plot script |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `model/` | the Python model |
+| `flow/` | the logic's OpenROAD flow script, its configuration and SDC |
+| `records/` | the scripts of the recorded make targets, their configuration and their records |
 | `benches/` | ngspice decks and the scripts that measure their output |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tables/` | the gm/ID table bench and its generated tables |
-| `tests/` | unit tests of the measurement code, the logic's sequence test, and the planted faults (`tests/faults/`) |
-| `doc/` | design review and notes on design failures |
+| `tests/` | unit tests of the measurement and model code, the logic bench, and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet with its plots, design review and notes on design failures |

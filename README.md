@@ -59,7 +59,7 @@ follower's phase margin on the extracted core alone.
 ![core layout](doc/core_layout.png)
 
 The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
-which took 28 minutes in all with core's run beside it. Core is simulated as its extracted
+which took 46 minutes in all with core's run beside it. Core is simulated as its extracted
 netlist (capacitance only) in every bench, so each figure that involves core comes from the
 extracted layout. The run's own
 messages call every row of this configuration of kind models "on the schematic", but its
@@ -136,8 +136,8 @@ corner through the sign-off's netlist (passives, OTA, follower, the whole circui
 decision boundary), runs the transistors' own calibration beside them, and prints the larger of
 two differences as `model.f0_agree_pct`: the model's f0 against an .ac at the model's held code,
 and the model's calibrated f0 against the transistors' calibrated f0 at their own held code.
-The figures below come from `signoff sim signoff/anobiq.toml model` at each corner (extracted
-core).
+The figures below come from the `model` bench in the same clean-clone run (extracted core), and
+earlier `signoff sim signoff/anobiq.toml model` runs at each corner gave the same figures.
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
@@ -202,9 +202,11 @@ about half a minute a corner:
 The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`, side by side) and prints the open items.
-The calibration bench on the extracted core takes about 25 minutes a
-corner with the other benches running beside it, so the whole run took
-28 minutes on 8 cores from a clean clone:
+The calibration bench and the model bench, which runs the transistors'
+own calibration again beside its block benches, each take 25 to 40
+minutes a corner on the extracted core with the other benches running
+beside them. The whole run took 46 minutes on 8 cores from a clean clone,
+which is over the 30-minute aim:
 
     make check
 

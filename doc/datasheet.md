@@ -196,9 +196,9 @@ the half unit.
 ## Model
 
 The Python model (`model/anobiq.py`) takes its parameters from block benches at each corner and
-runs the search as the logic does. The figures below come from the `model` bench
-(`signoff sim signoff/anobiq.toml model --corner NAME` at each corner, extracted core), which also
-runs the transistors' own calibration and one .ac of the whole circuit at the model's held code.
+runs the search as the logic does. The figures below come from the `model` bench in
+the clean-clone run of `.ci/run` (extracted core), which also runs the transistors' own
+calibration and one .ac of the whole circuit at the model's held code.
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |

@@ -513,13 +513,12 @@ in it and worked it by hand. Its findings:
      - Start the search from an operating point saved with reset held, with power-up shown by
        its own bench, and keep the corners in parallel.
      - The clean-clone run of ``.ci/run``.
-     - met. The search starts from the operating point with reset held (power-up stays with
+     - open. The search starts from the operating point with reset held (power-up stays with
        the ``startup`` bench), runs with trapezoidal steps of up to 20 ns, and the THD run is 17
        periods long. The calibration transient then takes about 21 minutes a corner beside the
        other benches, and both configurations run side by side. The clean-clone run of
-       ``.ci/run`` took 28 minutes (47 before). Open again since the model bench runs the
-       transistors' own calibration at every corner beside ``cal``'s: the clean-clone run with
-       the model, the logic bench and the flow took 46 minutes, with each calibration at 25 to
+       ``.ci/run`` took 28 minutes (47 before). The model bench now runs the transistors' own
+       calibration at every corner beside ``cal``'s, and the clean-clone run with the model, the logic bench and the flow took 46 minutes, with each calibration at 25 to
        40 minutes a corner while six run at once.
 
 Review of the third noise attempt

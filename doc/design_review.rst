@@ -518,8 +518,9 @@ in it and worked it by hand. Its findings:
        periods long. The calibration transient then takes about 21 minutes a corner beside the
        other benches, and both configurations run side by side. The clean-clone run of
        ``.ci/run`` took 28 minutes (47 before). The model bench now runs the transistors' own
-       calibration at every corner beside ``cal``'s, and the clean-clone run with the model, the logic bench and the flow took 46 minutes, with each calibration at 25 to
-       40 minutes a corner while six run at once.
+       calibration at every corner beside ``cal``'s, and the clean-clone run with the model,
+       the logic bench and the flow took 46 minutes, with each calibration at 25 to 40 minutes
+       a corner while six run at once.
 
 Review of the third noise attempt
 ---------------------------------

@@ -12,6 +12,7 @@ CORNERS = {
     "ff_hot_low_vdd": "ff, 1.62 V, 85 C, low R and C",
     "ss_cold_low_rc": "ss, 1.62 V, -40 C, low R and C",
     "ff_hot_high_rc": "ff, 1.98 V, 85 C, high R and C",
+    "ff_cold_high_vdd": "ff, 1.98 V, -40 C, low R and C",
 }
 BENCHES = {
     "pm": "core",

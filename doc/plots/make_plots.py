@@ -46,6 +46,9 @@ def corner_runs(out, bench):
     """Run folders of one bench by corner; the corner is the folder name up to its --at settings."""
     found = {}
     for folder in sorted((out / "spec" / bench).iterdir()):
+        # Leave out the supply and temperature points of a row's own grid, which are not plotted.
+        if any(folder.name.startswith(name + "_temp_") for name in CORNERS):
+            continue
         corner = next((name for name in CORNERS if folder.name == name or folder.name.startswith(name + "_code_")), None)
         if corner is None:
             raise SystemExit(f"{folder} belongs to no corner")

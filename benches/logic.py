@@ -24,7 +24,7 @@ RTL = ROOT / "rtl/cal_sar.sv"
 TARGET_HZ = 1_000_000
 NOMINAL_CODE = 19
 # Only ratios of f0 matter here, because gm per unit is scaled to the pre-trim f0.
-C1, C2, R, FOLLOWER_GAIN = 8.05e-12, 10.3e-12, 20e3, 1.0
+C1, C2, R, FOLLOWER_GAIN = 8.8e-12, 10.3e-12, 20e3, 1.0
 BITS = (1, 2, 4, 8, 16, 32)
 HALF_UNIT = 0.5
 

@@ -72,7 +72,7 @@ First review
      - A designed comparator threshold of about +2.6 mV.
      - ``offset.offset_mv`` (mean is the designed threshold, sigma is
        judged). Sizing by the model is open.
-     - fixed. The model sizes the threshold at 3.28, 3.19 and 3.36 mV at tt, slow_cold and fast_hot
+     - fixed. The model sizes the threshold at 3.10, 3.01 and 3.18 mV at tt, slow_cold and fast_hot
        (``model`` bench, extracted core) against the built +2.65 mV mean (offset bench, tt), which
        leaves under 0.5 ns at the strobe
    * - R6
@@ -84,9 +84,9 @@ First review
        the reset code.
      - ``cal.f0_pretrim_err_pct``; ``ota_gm`` gm per code.
      - fixed. The model bench gives f0(0)/f0(19) 0.750 and f0(63)/f0(19) 1.416 with a largest step
-       of 2.01 % at tt (.ac of the extracted core 0.752 and 1.419); gm per unit at codes 0 and 63 is
+       of 2.01 % at tt (.ac of the extracted core 0.752 and 1.418); gm per unit at codes 0 and 63 is
        within 1.03 % of code 19's at every corner (row ``ota_gm_per_unit``); the reset code's f0 is
-       +0.04 % at tt
+       -2.84 % at tt (X1)
    * - R7
      - The loop's excess phase narrows the bandwidth by f0 a radian; a
        follower with 1.4 degrees of lag gives 377 kHz at slow_cold.
@@ -95,7 +95,7 @@ First review
        490 kHz.
      - ``bw.bw_khz`` at every corner; ``pm`` prints the closed follower's
        phase at 1 MHz.
-     - fixed. ``bw.bw_khz`` 455 to 592 kHz with the extracted core, with C1 at 8.05 pF and Rlead at 200 ohm sized for the spread over the codes (L2); the closed follower lags 2.0 to 2.5 deg at 1 MHz
+     - fixed. ``bw.bw_khz`` 430 to 561 kHz with the extracted core, and 398 to 631 kHz at -40 and 85 C and 1.62 and 1.98 V (row ``bw_supply_temperature``), with C1 raised to 8.8 pF after 666 kHz at ff, 1.98 V, -40 C; the closed follower lags 2.0 to 2.5 deg at 1 MHz
    * - R8
      - The f0 error budget was sized at tt, where 1 % of f0 is 8 mV at the
        strobe, but at fast_hot it is 5.5 mV.
@@ -179,9 +179,9 @@ Second review of the plan
        each corner, and prints the larger difference as
        ``model.f0_agree_pct``.
      - ``model.f0_agree_pct`` (locked row).
-     - fixed. The larger difference is +0.004, -0.065 and +1.70 % at tt, slow_cold and fast_hot
-       (``model`` bench, extracted core). At fast_hot the model holds code 6 and the transistors
-       code 5 (note on the model's held code at fast_hot)
+     - fixed. The larger difference is +0.03, -0.11 and +1.58 % at tt, slow_cold and fast_hot
+       (``model`` bench, extracted core). At fast_hot the model holds code 8 and the transistors
+       code 7 (note on the model's held code at fast_hot)
 
 Changes to the plan
 -------------------
@@ -349,9 +349,9 @@ results in the README), unless it names the schematic.
      - A project row on the ``bw`` bench, the bandwidth at codes 0 and 63 within 5 % of the
        reset code's.
      - fixed by sizing, with the shared mirror kept. Rlead's damping follows gm while the shared
-       mirror's lag takes away a nearly constant damping, so Rlead is now 200 ohm, C1 8.05 pF
+       mirror's lag takes away a nearly constant damping, so Rlead is now 200 ohm, C1 8.8 pF
        and C2 10.3 pF (note on the bandwidth against code). Row ``bw_code_spread``: -2.5, -2.0
-       and -2.1 % at tt, slow_cold and fast_hot on the extracted core. The segmented mirrors of
+       and -2.0 % at tt, slow_cold and fast_hot on the extracted core. The segmented mirrors of
        the second and third attempts gave +1.4, +4.4 and -4.6 % on the schematic and +3.4,
        +6.5 and -10.0 % extracted.
    * - L3
@@ -451,8 +451,8 @@ results in the README), unless it names the schematic.
      - ``cal.f0_pretrim_err_pct`` and ``cal.held_code`` at every corner.
      - fixed. C1's MIM is 10.45 pF, C2's 8.5 pF and Rlead 1.96 kohm. The reset code is now
        +0.5, -14.9 and +21.4 % at tt, slow_cold and fast_hot, and the search holds codes 19, 37
-       and 5 (``cal``, extracted core). With C1 at 8.05 pF, C2 at 10.3 pF and Rlead at 200 ohm
-       (L2) the reset code gives +0.04, -15.0 and +20.2 % and the search holds 19, 38 and 5.
+       and 5 (``cal``, extracted core). With C1 at 8.8 pF, C2 at 10.3 pF and Rlead at 200 ohm
+       (L2, R7) the reset code gives -2.84, -17.5 and +16.9 % and the search holds 22, 42 and 7.
 
 Review of the changed plan
 --------------------------
@@ -493,10 +493,10 @@ in it and worked it by hand. Its findings:
      - Keep the OTA's source node above 0.15 V at the slow_cold trough (L3), and resize C1
        and C2 for the extracted capacitance (X1).
      - A short fixed-seed mismatch run of the calibration at slow_cold; the 200-seed record.
-     - open (the 200-seed record is listed as ``make-mismatch-200``). With C1 and C2 resized
+     - open (the 200-seed record runs at tt and fast_hot, not at slow_cold). With C1 and C2 resized
        (X1) slow_cold held code 37 and f0 landed +1.57 %. With Rlead and C1 made smaller for the
-       bandwidth over the codes (L2) it holds 38 and lands +2.19 %, so the margin for mismatch
-       is smaller.
+       bandwidth over the codes (L2) and C1 sized for the band at the supply and temperature
+       ends (R7) it holds 42 and lands +2.28 %, so the margin for mismatch is smaller.
    * - P3
      - A model without the OTA's gm under the tone holds code 56 at slow_cold and -0.2 to
        -0.4 %, against +2.14 % on transistors, so the model's agreement row would fail.

@@ -7,11 +7,12 @@ fast process only at 85 C, and the crossings record ran ff with low R and C only
 neither saw it.
 
 The product of the peak transimpedance and the bandwidth is 1/(2 pi C1), with C1 the whole
-capacitance at Z. The loop's excess phase narrows the band and raises the peak by the same
-factor, by about 15 % at tt and slow_cold (peaks of 23.0 and 24.6 kohm against R's 20 kohm).
-With fast devices and cold the excess phase is smallest and the peak falls to 19.5 kohm, so the
-band comes close to 1/(2 pi R C1) with R and C1 at their low corner. C1 had been sized on the
-narrowed figures of the three sign-off corners.
+capacitance at Z, so the band follows the peak. The ``bw`` bench puts the peak at 1.11 to 1.23
+times R at the sign-off corners (R from the ``model`` bench's passives). From fast_hot to ff,
+1.98 V and -40 C the peak falls from 21.8 to 19.5 kohm and the band widens by 12 %. R's
+temperature coefficient (+0.514e-3/K) takes 6.3 % off R over that step, and the peak's ratio to
+R falls by about 5 %. The sign-off corners pair low R and C only with 85 C, where R is highest
+within its low corner, and C1 had been sized on them.
 
 Runs
 ----

@@ -44,3 +44,6 @@ noise, which is referred to the input through the Z node's capacitance. The nois
 6.08, 5.25 and 7.03 to 5.16, 4.48 and 5.98 pA/rtHz. The calibrated f0 moved from +1.08,
 +1.57 and +0.67 % to +0.60, +2.19 and -0.32 %, and the search now holds codes 19, 38 and 5.
 The higher f0 error at slow_cold was not traced.
+
+C1 has since been raised to 8.8 pF, because the band passed 660 kHz at -40 C and 1.98 V with low
+R and C (note on the bandwidth at the ends of supply and temperature).

@@ -9,7 +9,7 @@ grounded capacitors C1 and C2 sets
     Vz/Iin = (s/C1) / (s^2 + s/(C1 R) + gm/(C1 C2 R))
 
 so R sets the peak transimpedance (20 kohm), C1 R the bandwidth (about
-525 kHz), and the OTA's gm moves f0 without moving the bandwidth. After
+496 kHz), and the OTA's gm moves f0 without moving the bandwidth. After
 reset a successive-approximation search injects a 1 MHz staircase tone at
 IN, reads the sign of Z at the tone's rising zero crossing with a
 StrongARM comparator, and sets the OTA's tail current so that f0 lands on
@@ -52,14 +52,14 @@ follower's phase margin on the extracted core alone.
 
 | core, drawn and extracted | value |
 | --- | --- |
-| area (`core.area_um2`) | 214,286 um^2 |
-| wiring capacitance (`core.wiring_fF`) | 11,562 fF |
+| area (`core.area_um2`) | 215,090 um^2 |
+| wiring capacitance (`core.wiring_fF`) | 11,596 fF |
 | follower phase margin on core alone (`pm.pm_deg`, `signoff/core.toml`) | 77.2, 85.8 and 75.1 deg at tt, slow_cold and fast_hot |
 
 ![core layout](doc/core_layout.png)
 
 The whole circuit's figures below come from `signoff run signoff/anobiq.toml` in the same run,
-which took 46 minutes in all with core's run beside it. Core is simulated as its extracted
+which took 57 minutes in all with core's run beside it. Core is simulated as its extracted
 netlist (capacitance only) in every bench, so each figure that involves core comes from the
 extracted layout. The run's own
 messages call every row of this configuration of kind models "on the schematic", but its
@@ -70,24 +70,25 @@ row that failed is on `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.60 % | +2.19 % | -0.32 % | extracted | met |
-| held code, half unit on (`cal.held_code`) | | 19 | 38 | 5 | extracted | |
-| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | +0.04 % | -15.0 % | +20.2 % | extracted | |
+| f0 after calibration, error (`cal.f0_err_pct`) | within 3 % | +0.93 % | +2.28 % | +0.12 % | extracted | met |
+| held code, half unit on (`cal.held_code`) | | 22 | 42 | 7 | extracted | |
+| f0 before calibration, reset code (`cal.f0_pretrim_err_pct`) | printed | -2.84 % | -17.5 % | +16.9 % | extracted | |
 | calibration time after release (`cal.cal_time_us`) | 48 us | 44.1 us | 44.1 us | 44.1 us | extracted | met |
-| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 295 uA | 321 uA | 269 uA | extracted | met |
-| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.24 % | 0.57 % | 0.23 % | extracted | met |
-| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.16 | 4.48 | 5.98 | extracted | missed after three attempts, pending |
-| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 525 kHz | 455 kHz | 592 kHz | extracted | met |
-| bandwidth at codes 0 and 63 against the reset code (`bw.bw_code_spread_pct`) | within 5 % | -2.5 % | -2.0 % | -2.1 % | extracted | met |
+| supply current, calibrated, tone off (`cal.idd_ua`) | 400 uA at tt | 305 uA | 332 uA | 276 uA | extracted | met |
+| THD at 200 mVpp on Z (`cal.thd_pct`) | 1 % | 0.23 % | 0.63 % | 0.23 % | extracted | met |
+| input-referred noise at 1 MHz (`cal.noise_pa`) | 3.5 pA/rtHz | 5.29 | 4.59 | 6.13 | extracted | missed after three attempts, pending |
+| uncalibrated bandwidth (`bw.bw_khz`) | 380 to 660 kHz | 496 kHz | 430 kHz | 561 kHz | extracted | met |
+| uncalibrated bandwidth at -40 and 85 C and at 1.62 and 1.98 V with each outer corner's process and passives (`bw_supply_temperature`) | 380 to 660 kHz | | 398 to 447 kHz | 549 to 631 kHz | extracted | met |
+| bandwidth at codes 0 and 63 against the reset code (`bw.bw_code_spread_pct`) | within 5 % | -2.5 % | -2.0 % | -2.0 % | extracted | met |
 | follower phase margin (`pm.pm_deg`) | 55 deg | 77 deg | 86 deg | 75 deg | extracted | met |
-| W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 72 deg | extracted | met |
-| power-up settling, reset held (`startup.settle_us`) | 20 us | 13.3 us | 13.1 us | 10.8 us | extracted | met |
+| W regulation loop phase margin (`pm.input_pm_deg`) | 55 deg | 73 deg | 81 deg | 71 deg | extracted | met |
+| power-up settling, reset held (`startup.settle_us`) | 20 us | 13.5 us | 13.1 us | 10.9 us | extracted | met |
 | follower gain at 0.58 V peak against small signal (`follower.follower_gain_error_pct`) | within 0.2 % | -0.08 % | -0.14 % | -0.03 % | schematic | met |
 | tail DAC smallest step, 30 seeds (`dac.tail_min_step_lsb`) | above 0 | 0.74 LSB | | | schematic | met |
 | tone DAC smallest step, 30 seeds (`dac.tone_min_step_lsb`) | above 0 | 0.91 LSB | | | schematic | met |
 | OTA source node at Z's trough (`ota_gm.tail_node_min_v`) | 0.15 V | 0.19 V | 0.06 V | 0.34 V | schematic | missed after three attempts, pending |
 | OTA gm per unit at codes 0 and 63 against code 19 (`ota_gm.gm_unit_spread_pct`) | within 3 % | -0.97 % | -1.03 % | -0.99 % | schematic | met |
-| model's calibrated f0 against the transistors (`model.f0_agree_pct`) | within 2 % | +0.004 % | -0.065 % | +1.70 % | model, extracted | met |
+| model's calibrated f0 against the transistors (`model.f0_agree_pct`) | within 2 % | +0.03 % | -0.11 % | +1.58 % | model, extracted | met |
 | logic bench around the model, failed checks (`logic.failures`) | 0 | 0 of 76 cases | | | Icarus | met |
 | unknown outputs after reset (`logic.unknown_outputs`) | 0 | 0 | | | Icarus | met |
 | routing and DRC violations (`flow.violations`) | 0 | 0 | | | OpenROAD, sky130hd | met |
@@ -95,8 +96,8 @@ row that failed is on `signoff/pending`.
 
 The noise breakdown at the held code (`cal.noise_*_pa`, extracted core, grouped by the
 block of each device's nets) is, in pA/rtHz at tt, slow_cold and fast_hot: OTA with its tail
-4.78, 4.15 and 5.51, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.86,
-0.83 and 1.13, bias 0.63, 0.42 and 0.80, R 0.90, 0.76 and 1.05. The `noise` bench prints the
+4.92, 4.27 and 5.67, current follower 1.32, 1.14 and 1.51, Y-to-X follower with Rlead 0.86,
+0.83 and 1.13, bias 0.64, 0.43 and 0.81, R 0.90, 0.76 and 1.05. The `noise` bench prints the
 same groups at the reset code. The noise is an estimate from .noise of a clocked circuit at
 its held state: ngspice has no periodic noise analysis.
 
@@ -108,9 +109,11 @@ of the calibration tone to Z while the search runs. Both held the calibrated f0 
 (+2.4 and +3.7 % in the second, +6.0, +5.5 and +3.4 % in the third), so neither is in the
 product. Their records are the notes on the OTA revision for noise and on the calibration
 setting of the current follower, and the review of the third attempt is in the design review.
-C1 (8.05 pF), C2 (10.3 pF) and Rlead (200 ohm) are sized for the extracted core, so the
-bandwidth holds within 2.5 % over the codes and the reset code centres f0 at tt (note on the
-bandwidth against code). The OTA tail node's headroom at slow_cold is missed after three
+C1 (8.8 pF), C2 (10.3 pF) and Rlead (200 ohm) are sized for the extracted core. Rlead holds
+the bandwidth within 2.5 % over the codes at the sign-off corners (note on the bandwidth against code). C1 keeps the
+band inside 380 to 660 kHz at both ends of supply and temperature, and C2 keeps 1 MHz inside
+the tail DAC's range there, so the reset code gives f0 2.8 % low at tt (note on the bandwidth
+at the ends of supply and temperature). The OTA tail node's headroom at slow_cold is missed after three
 recorded attempts on the first-cut pair (note on the OTA tail headroom at slow_cold). The
 stretch row for f0 (1.5 %) is missed at slow_cold and the stretch row for noise
 (2.5 pA/rtHz) at every corner.
@@ -136,21 +139,20 @@ corner through the sign-off's netlist (passives, OTA, follower, the whole circui
 decision boundary), runs the transistors' own calibration beside them, and prints the larger of
 two differences as `model.f0_agree_pct`: the model's f0 against an .ac at the model's held code,
 and the model's calibrated f0 against the transistors' calibrated f0 at their own held code.
-The figures below come from the `model` bench in the same clean-clone run (extracted core), and
-earlier `signoff sim signoff/anobiq.toml model` runs at each corner gave the same figures.
+The figures below come from the `model` bench in the same clean-clone run (extracted core).
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| held code and calibrated f0, model | 19, +0.61 % | 38, +2.12 % | 6, +1.37 % |
-| held code and calibrated f0, transistors | 19, +0.60 % | 38, +2.19 % | 5, -0.32 % |
-| staircase harmonics at the strobe | 3.28 mV (-2.26 ns) | 3.19 mV (-1.96 ns) | 3.36 mV (-2.39 ns) |
-| designed comparator threshold for the harmonics | 3.28 mV | 3.19 mV | 3.36 mV |
-| tail reference boost for the OTA's compression at the search amplitude, gm ratio | 1.0087 | 1.0200 | 1.0092 |
+| held code and calibrated f0, model | 22, +0.96 % | 42, +2.17 % | 8, +1.71 % |
+| held code and calibrated f0, transistors | 22, +0.93 % | 42, +2.28 % | 7, +0.12 % |
+| staircase harmonics at the strobe | 3.10 mV (-2.12 ns) | 3.01 mV (-1.86 ns) | 3.18 mV (-2.27 ns) |
+| designed comparator threshold for the harmonics | 3.10 mV | 3.01 mV | 3.18 mV |
+| tail reference boost for the OTA's compression at the search amplitude, gm ratio | 1.0088 | 1.0198 | 1.0091 |
 
 The comparator is built with a threshold whose mean is +2.65 mV at tt (offset bench), so about
-0.6 mV of the harmonic term is left, under 0.5 ns at the strobe. The boost is sized by the model
+0.45 mV of the harmonic term is left, under 0.5 ns at the strobe. The boost is sized by the model
 and is not built into the first-cut OTA. At fast_hot the model holds one code above the
-transistors, which leaves 0.3 % of the 2 % row (note on the model's held code at fast_hot). The
+transistors, which leaves 0.4 % of the 2 % row (note on the model's held code at fast_hot). The
 model leaves out REF's error against Z's mean, the comparator's kickback on Z, Z's DC shift under
 the tone, and any change of the large-signal lag with code away from the code where it is read.
 
@@ -176,9 +178,9 @@ The long runs are make targets, each writing a CSV and a summary into `records/`
 
 | target | record | result |
 | --- | --- | --- |
-| `make temperature` | `records/temperature.md` | one calibration at -40 C (tt, 1.8 V) holds code 16, +0.95 %; at that code f0 falls about 0.063 % a kelvin and leaves 3 % from 35 C up (-6.9 % at 85 C) |
-| `make mismatch` | `records/mismatch.md` | model on transistor draws, 200 seeds: worst +1.48 % at tt and +2.01 % at fast_hot, none outside 3 %, 38 of 200 outside 1.5 % at fast_hot |
-| `make crossings` | `records/crossings.md` | every block works at the four crossings; the OTA tail node misses 0.15 V at ss, 85 C (0.121 V) and at ss, -40 C with low R and C (0.084 V) |
+| `make temperature` | `records/temperature.md` | one calibration at -40 C (tt, 1.8 V) holds code 19, +1.55 %; at that code f0 falls about 0.062 % a kelvin and leaves 3 % from about 38 C up (-6.3 % at 85 C) |
+| `make mismatch` | `records/mismatch.md` | model on transistor draws, 200 seeds: worst +1.57 % at tt and +1.92 % at fast_hot, none outside 3 %, 3 and 23 of 200 outside 1.5 % at tt and fast_hot |
+| `make crossings` | `records/crossings.md` | every block works at the five crossings; the OTA tail node misses 0.15 V at ss, 85 C (0.121 V) and at ss, -40 C with low R and C (0.084 V) |
 
 The datasheet (`doc/datasheet.md`) has the pins, the operating conditions, the results by
 corner, the tuning range, the area and the main curves, drawn by `make datasheet`.
@@ -203,10 +205,11 @@ The test command builds the logic and the core's GDS from source, runs
 the unit tests, runs `signoff run` on every configuration in `signoff/`
 (`anobiq.toml` and `core.toml`, side by side) and prints the open items.
 The calibration bench and the model bench, which runs the transistors'
-own calibration again beside its block benches, each take 25 to 40
+own calibration again beside its block benches, each take 30 to 47
 minutes a corner on the extracted core with the other benches running
-beside them. The whole run took 46 minutes on 8 cores from a clean clone,
-which is over the 30-minute aim:
+beside them. The whole run took 57 minutes on 8 cores from a clean clone,
+with a record run on two of the cores for its first 19 minutes, which is
+over the 30-minute aim:
 
     make check
 

@@ -50,18 +50,19 @@ benches hold a single block's schematic.
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, error | within 3 % | +0.60 % | +2.19 % | -0.32 % | extracted |
-| held code, half unit on | | 19 | 38 | 5 | extracted |
-| f0 at the reset code before calibration | printed | +0.04 % | -15.0 % | +20.2 % | extracted |
+| f0 after calibration, error | within 3 % | +0.93 % | +2.28 % | +0.12 % | extracted |
+| held code, half unit on | | 22 | 42 | 7 | extracted |
+| f0 at the reset code before calibration | printed | -2.84 % | -17.5 % | +16.9 % | extracted |
 | calibration time after reset release | 48 us | 44.1 us | 44.1 us | 44.1 us | extracted |
-| supply current, calibrated, tone off | 400 uA at tt | 295 uA | 321 uA | 269 uA | extracted |
-| THD at 200 mVpp on Z | 1 % | 0.24 % | 0.57 % | 0.23 % | extracted |
-| input-referred noise at 1 MHz | 3.5 pA/rtHz | 5.16 | 4.48 | 5.98 | extracted, missed |
-| uncalibrated -3 dB bandwidth | 380 to 660 kHz | 525 kHz | 455 kHz | 592 kHz | extracted |
-| bandwidth at codes 0 and 63 against the reset code | within 5 % | -2.5 % | -2.0 % | -2.1 % | extracted |
+| supply current, calibrated, tone off | 400 uA at tt | 305 uA | 332 uA | 276 uA | extracted |
+| THD at 200 mVpp on Z | 1 % | 0.23 % | 0.63 % | 0.23 % | extracted |
+| input-referred noise at 1 MHz | 3.5 pA/rtHz | 5.29 | 4.59 | 6.13 | extracted, missed |
+| uncalibrated -3 dB bandwidth | 380 to 660 kHz | 496 kHz | 430 kHz | 561 kHz | extracted |
+| the same at -40 and 85 C and at 1.62 and 1.98 V | 380 to 660 kHz | | 398 to 447 kHz | 549 to 631 kHz | extracted |
+| bandwidth at codes 0 and 63 against the reset code | within 5 % | -2.5 % | -2.0 % | -2.0 % | extracted |
 | Y-to-X follower phase margin | 55 deg | 77 deg | 86 deg | 75 deg | extracted |
-| W regulation loop phase margin | 55 deg | 73 deg | 81 deg | 72 deg | extracted |
-| power-up settling, reset held | 20 us | 13.3 us | 13.1 us | 10.8 us | extracted |
+| W regulation loop phase margin | 55 deg | 73 deg | 81 deg | 71 deg | extracted |
+| power-up settling, reset held | 20 us | 13.5 us | 13.1 us | 10.9 us | extracted |
 | follower gain at 0.58 V peak against small signal | within 0.2 % | -0.08 % | -0.14 % | -0.03 % | schematic |
 | tail DAC smallest step, 30 seeds | above 0 | 0.74 LSB | | | schematic |
 | tone DAC smallest step, 30 seeds | above 0 | 0.91 LSB | | | schematic |
@@ -81,17 +82,23 @@ figures are in `doc/plots/figures.csv`.
 
 | corner | f0 at code 0 | f0 at code 19 (reset) | f0 at code 63 | span, code 63 over code 0 |
 | --- | --- | --- | --- | --- |
-| tt | 752.1 kHz | 1000.4 kHz | 1419.8 kHz | 1.89 |
-| slow_cold | 639.1 kHz | 849.9 kHz | 1205.5 kHz | 1.89 |
-| fast_hot | 901.9 kHz | 1202.0 kHz | 1709.2 kHz | 1.90 |
+| tt | 730.8 kHz | 971.6 kHz | 1378.2 kHz | 1.89 |
+| slow_cold | 620.4 kHz | 824.6 kHz | 1169.3 kHz | 1.88 |
+| fast_hot | 877.5 kHz | 1168.8 kHz | 1661.0 kHz | 1.89 |
 
-1 MHz lies inside the range at every corner. The narrowest margins are at code 0 at fast_hot
-(9.8 % below 1 MHz) and at code 63 at slow_cold (20.6 % above). The bandwidth stays between 445 and 592 kHz over the codes at every corner.
+1 MHz lies inside the range at every corner, with the narrowest margins at code 0 at fast_hot
+(12.2 % below 1 MHz) and at code 63 at slow_cold (16.9 % above). The bandwidth stays between 420
+and 561 kHz over the codes at every corner.
+
+The range is narrowest at the ends of supply and temperature, where the passives decide it. The
+`bw` bench over the crossings record's grid gives f0 at code 0 of 986.2 kHz with ss, 1.98 V,
+-40 C and low R and C (1.4 % below 1 MHz), and f0 at code 63 of 1051.0 kHz with ff, 1.62 V, 85 C
+and high R and C (5.1 % above).
 
 ## Area
 
-The drawn core (FTFN, OTA, R, Rlead, C1 and C2) is 214,286 um^2 (`core.area_um2`, extracted
-layout, clean-clone run of `.ci/run`). It holds 11,562 fF of wiring capacitance outside the
+The drawn core (FTFN, OTA, R, Rlead, C1 and C2) is 215,090 um^2 (`core.area_um2`, extracted
+layout, clean-clone run of `.ci/run`). It holds 11,596 fF of wiring capacitance outside the
 devices. The OTA tail DAC, the tone DAC, the phase detector and the bias block are not drawn yet,
 so the whole IP has no area figure.
 
@@ -100,27 +107,27 @@ so the whole IP has no area figure.
 ## Supply current
 
 The supply current with the filter calibrated and the tone off (`cal.idd_ua`, extracted core) is
-295 uA at tt, 321 uA at slow_cold and 269 uA at fast_hot in the clean-clone run, against the
+305 uA at tt, 332 uA at slow_cold and 276 uA at fast_hot in the clean-clone run, against the
 specification's 400 uA at tt and 1.8 V. The temperature record's calibration at -40 C (typical
-process, 1.8 V) gave 277.7 uA.
+process, 1.8 V) gave 286.7 uA.
 
 ## Temperature
 
 We calibrated once at -40 C (typical process, 1.8 V) and then held the code while the temperature
-was swept (`make temperature`, record in `records/temperature.md`, extracted core). The search held
-code 16 with the half unit, at +0.95 % from 1 MHz.
+was swept (`make temperature`, record in `records/temperature.md`, extracted core). The
+search held code 19 with the half unit, at +1.55 % from 1 MHz.
 
 | temperature (C) | f0 at the held code (kHz) | error | within 3 % |
 | --- | --- | --- | --- |
-| -40 | 1009.5 | +0.95 % | met |
-| -15 | 996.5 | -0.35 % | met |
-| 10 | 982.0 | -1.80 % | met |
-| 35 | 966.2 | -3.38 % | missed |
-| 60 | 949.4 | -5.06 % | missed |
-| 85 | 931.3 | -6.87 % | missed |
+| -40 | 1015.5 | +1.55 % | met |
+| -15 | 1002.4 | +0.24 % | met |
+| 10 | 987.7 | -1.23 % | met |
+| 35 | 971.9 | -2.81 % | met |
+| 60 | 955.0 | -4.51 % | missed |
+| 85 | 936.9 | -6.31 % | missed |
 
-f0 falls by about 0.063 % per kelvin at a fixed code, so a single cold calibration holds 3 % only
-up to about 30 C. The specification's row asks for 3 % after a calibration at each corner, which the
+f0 falls by about 0.062 % per kelvin at a fixed code, so this cold calibration holds 3 % only up
+to about 38 C. The specification's row asks for 3 % after a calibration at each corner, which the
 results by corner meet. A receiver that runs over a wide temperature swing must repeat the search
 (a reset) when its temperature has moved by more than about 40 K.
 
@@ -134,8 +141,8 @@ from its block benches with the extracted core. The calibration transient is not
 
 | corner | worst f0 error | seeds outside 3 % | seeds outside 1.5 % (stretch) | held codes |
 | --- | --- | --- | --- | --- |
-| tt | +1.48 % (seed 12) | 0 of 200 | 0 of 200 | 15 to 22 |
-| fast_hot | +2.01 % (seed 120) | 0 of 200 | 38 of 200 | 3 to 7 |
+| tt | +1.57 % (seed 35) | 0 of 200 | 3 of 200 | 18 to 25 |
+| fast_hot | +1.92 % (seed 196) | 0 of 200 | 23 of 200 | 5 to 9 |
 
 Over the 200 seeds the comparator's threshold has a sigma of 0.94 mV at tt and 0.96 mV at fast_hot
 (specification 2 mV), about means of 2.55 and 3.17 mV. The mean is the designed threshold for the
@@ -146,7 +153,9 @@ staircase harmonics.
 Each block's shortest bench also ran at the crossings of the specification's ranges that the
 sign-off corners leave out (`make crossings`, record in `records/crossings.md`): ss at 1.62 V and
 85 C with high R and C, ff at 1.62 V and 85 C with low R and C, ss at 1.62 V and -40 C with low R
-and C, and ff at 1.98 V and 85 C with high R and C. The DAC and offset benches ran 3 seeds there.
+and C, ff at 1.98 V and 85 C with high R and C, and ff at 1.98 V and -40 C with low R and C. The
+DAC and offset benches ran 3 seeds there. The bandwidth row over -40 and 85 C and 1.62 and
+1.98 V ran at each crossing as well.
 The run's status words say "on the schematic" for every row, as for every row of a configuration
 of kind models, while `pm` and `bw` hold the extracted core.
 
@@ -158,10 +167,13 @@ Every block works at every crossing, and every row is met except the OTA tail no
 | ss, 1.62 V, -40 C, low R and C | 0.084 V, missed |
 | ff, 1.62 V, 85 C, low R and C | 0.180 V, met |
 | ff, 1.98 V, 85 C, high R and C | 0.285 V, met |
+| ff, 1.98 V, -40 C, low R and C | 0.254 V, met |
 
 This is the same miss as at slow_cold (0.06 V), which stays listed as unmet after three recorded
 attempts. The nearest other rows are the bandwidth spread over the codes at ss, -40 C with low R
-and C (-4.51 % against 5 %) and the uncalibrated bandwidth there (639 kHz against 660 kHz).
+and C (-4.30 % against 5 %), the uncalibrated bandwidth over the grid (393.4 kHz with ff, 1.62 V,
+85 C and high R and C, and 635.6 kHz with ss, 1.98 V, -40 C and low R and C) and the comparator
+offset at ff, 1.98 V and -40 C (a sigma of 1.65 mV over 3 seeds against 2 mV).
 
 ## Curves
 
@@ -188,7 +200,7 @@ below 3 MHz.
 ![input noise](plots/noise.png)
 
 The calibration at -40 C (typical process, 1.8 V) is the temperature record's run. Reset is
-released at 2 us, the search tries six bits, and done rises 44.1 us after release with code 16 and
+released at 2 us, the search tries six bits, and done rises 44.1 us after release with code 19 and
 the half unit.
 
 ![calibration](plots/calibration.png)
@@ -202,21 +214,21 @@ calibration and one .ac of the whole circuit at the model's held code.
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| held code, model (half unit on) | 19 | 38 | 6 |
-| calibrated f0, model | +0.61 % | +2.12 % | +1.37 % |
-| held code and f0, the transistors' calibration | 19, +0.60 % | 38, +2.19 % | 5, -0.32 % |
-| model against the .ac at the model's code | +0.004 % | -0.065 % | +0.043 % |
-| model against the transistors' calibration (`model.f0_agree_pct`, within 2 %) | +0.004 % | -0.065 % | +1.70 % |
-| staircase harmonics at the strobe | 3.28 mV (-2.26 ns) | 3.19 mV (-1.96 ns) | 3.36 mV (-2.39 ns) |
-| designed comparator threshold that cancels them | 3.28 mV | 3.19 mV | 3.36 mV |
-| tail reference boost for the OTA's compression, as a gm ratio | 1.0087 | 1.0200 | 1.0092 |
+| held code, model (half unit on) | 22 | 42 | 8 |
+| calibrated f0, model | +0.96 % | +2.17 % | +1.71 % |
+| held code and f0, the transistors' calibration | 22, +0.93 % | 42, +2.28 % | 7, +0.12 % |
+| model against the .ac at the model's code | +0.03 % | -0.11 % | -0.07 % |
+| model against the transistors' calibration (`model.f0_agree_pct`, within 2 %) | +0.03 % | -0.11 % | +1.58 % |
+| staircase harmonics at the strobe | 3.10 mV (-2.12 ns) | 3.01 mV (-1.86 ns) | 3.18 mV (-2.27 ns) |
+| designed comparator threshold that cancels them | 3.10 mV | 3.01 mV | 3.18 mV |
+| tail reference boost for the OTA's compression, as a gm ratio | 1.0088 | 1.0198 | 1.0091 |
 
-The comparator's built threshold has a mean of +2.65 mV at tt (offset bench), so about 0.6 mV
+The comparator's built threshold has a mean of +2.65 mV at tt (offset bench), so about 0.45 mV
 of the harmonic term is left, which is under 0.5 ns at the strobe. The boost is sized from the
 OTA's gm at the search amplitude against small signal, and is not built into this OTA. At tt the
 model gives f0(0)/f0(19) = 0.750 and f0(63)/f0(19) = 1.416 with a largest step of 2.01 %, against
-0.752 and 1.419 from the .ac of the whole circuit.
+0.752 and 1.418 from the .ac of the whole circuit.
 
-At fast_hot the model holds one code above the transistors, which leaves 0.3 % of the 2 % row.
+At fast_hot the model holds one code above the transistors, which leaves 0.4 % of the 2 % row.
 The model leaves out REF's error against Z's mean and the comparator's kickback on Z, which are of
 the size of that difference.

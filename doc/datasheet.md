@@ -2,11 +2,12 @@
 
 anobiq is a self-calibrating 1 MHz channel band-pass filter for a low-IF receiver in SKY130. The
 mixer's output current enters at IN and the filtered voltage leaves at Z. One FTFNTA with R, C1
-and C2 gives Vz/Iin = (s/C1) / (s^2 + s/(C1 R) + gm/(C1 C2 R)), so R sets the peak
-transimpedance (20 kohm), C1 R the bandwidth, and the OTA's gm moves f0 alone. After reset the
-calibration logic (`rtl/cal_sar.sv`) injects a 1 MHz staircase tone at IN, reads the sign of Z at
-the tone's zero crossing with a StrongARM comparator, and searches the OTA's 6-bit tail code so
-that f0 lands on 1 MHz. It then holds the code, adds a half unit and stops the tone.
+and C2 gives Vz/Iin = (s/C1) / (s^2 + s/(C1 R) + gm/(C1 C2 R)), so R (20 kohm) sets the peak
+transimpedance, which the `bw` bench gives as 23.0, 24.5 and 21.8 kohm at tt, slow_cold and
+fast_hot at the reset code. C1 R sets the bandwidth, and the OTA's gm moves f0 alone. After
+reset the calibration logic (`rtl/cal_sar.sv`) injects a 1 MHz staircase tone at IN, reads the
+sign of Z at the tone's zero crossing with a StrongARM comparator, and searches the OTA's 6-bit
+tail code so that f0 lands on 1 MHz. It then holds the code, adds a half unit and stops the tone.
 
 ## Pins
 
@@ -18,7 +19,7 @@ calibration logic.
 | IN | analog input | signal current from the mixer, and the tone DAC's output |
 | Z | analog output | filter output, about 0.57 VDD at DC |
 | IREF | bias input | reference current of 5 uA, drawn from VDD into this pin |
-| CLK | digital input | 8 MHz clock, the tone's step clock and the comparator's strobe on its falling edge |
+| CLK | digital input | 8 MHz clock with a 50 % duty cycle. The tone steps on its rising edges and the comparator strobes on its falling edges. |
 | CMP | digital output | comparator decision, high when Z is above its mean at the strobe (f0 high) |
 | D0 to D5 | digital input | OTA tail code, D0 the least significant bit |
 | H | digital input | half unit of the tail DAC |
@@ -36,7 +37,7 @@ calibration logic.
 | supply VDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | reference current at IREF | 5 uA |
-| clock | 8 MHz |
+| clock | 8 MHz, 50 % duty cycle |
 | source at IN | 200 kohm in parallel with 1 pF (mixer stand-in) |
 | load at Z | 0.5 pF |
 | sign-off corners | tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C) |
@@ -59,6 +60,7 @@ benches hold a single block's schematic.
 | input-referred noise at 1 MHz | 3.5 pA/rtHz | 5.29 | 4.59 | 6.13 | extracted, missed |
 | uncalibrated -3 dB bandwidth | 380 to 660 kHz | 496 kHz | 430 kHz | 561 kHz | extracted |
 | the same at -40 and 85 C and at 1.62 and 1.98 V | 380 to 660 kHz | | 398 to 447 kHz | 549 to 631 kHz | extracted |
+| peak of Vz/Iin at the reset code | | 23.0 kohm | 24.5 kohm | 21.8 kohm | extracted |
 | bandwidth at codes 0 and 63 against the reset code | within 5 % | -2.5 % | -2.0 % | -2.0 % | extracted |
 | Y-to-X follower phase margin | 55 deg | 77 deg | 86 deg | 75 deg | extracted |
 | W regulation loop phase margin | 55 deg | 73 deg | 81 deg | 71 deg | extracted |
@@ -114,7 +116,7 @@ process, 1.8 V) gave 286.7 uA.
 ## Temperature
 
 We calibrated once at -40 C (typical process, 1.8 V) and then held the code while the temperature
-was swept (`make temperature`, record in `records/temperature.md`, extracted core). The
+was swept at 1.8 V (`make temperature`, record in `records/temperature.md`, extracted core). The
 search held code 19 with the half unit, at +1.55 % from 1 MHz.
 
 | temperature (C) | f0 at the held code (kHz) | error | within 3 % |
@@ -128,8 +130,9 @@ search held code 19 with the half unit, at +1.55 % from 1 MHz.
 
 f0 falls by about 0.062 % per kelvin at a fixed code, so this cold calibration holds 3 % only up
 to about 38 C. The specification's row asks for 3 % after a calibration at each corner, which the
-results by corner meet. A receiver that runs over a wide temperature swing must repeat the search
-(a reset) when its temperature has moved by more than about 40 K.
+results by corner meet. f0 at a held code moves with the supply as well as with the temperature,
+so a receiver must repeat the search (a reset) after either has moved. No run here moves both, so
+we give no figure for how far they may move.
 
 ## Mismatch
 

@@ -36,10 +36,11 @@ C1, C2 (pF)         bandwidth (kHz)  f0 at code 0, ff,  f0 at code 63, ss, slow_
 The bandwidth column is the lowest and highest of the eight points. The lowest is at ss, 1.62 V
 and 85 C with high R and C, and the highest at ff, 1.98 V and -40 C with low R and C. The
 calibration column is the held code with the half unit and the calibrated f0. The first row's
-calibration is the clean-clone run of ``.ci/run`` before the change.
+calibration is the clean-clone run of ``.ci/run`` before the change, and the last row's is the
+same as in the clean-clone run after it.
 
-A larger C1 lowers f0 as well as the bandwidth. Raising C2 to 10.7 pF as well would have kept
-the tuning range centred on the extremes, but the search at slow_cold then held code 45 at
+A larger C1 lowers f0 as well as the bandwidth. Raising C2 to 10.7 pF as well would have centred
+the tuning range on the eight points, but the search at slow_cold then held code 45 at
 +2.75 %. Lowering C2 to 9.7 pF kept the reset code's f0 where it was, but held code 39 at
 +2.86 % and put code 0 within 1.6 % of 1 MHz at ff and -40 C. The calibrated f0 at slow_cold
 lies within half a step of a bias of about 2.3 %, so which code is held moves it by up to 0.4 %
@@ -50,7 +51,9 @@ Fix
 
 C1 is 8.8 pF of MIM (80 by 55 um), and C2 stays at 10.3 pF. The band spans 397.7 to 631.2 kHz
 over the eight points, 4.7 % inside the limit at the low end and 4.4 % at the high end, and the
-reset code now gives f0 2.8 % below 1 MHz at tt.
+reset code now gives f0 2.8 % below 1 MHz at tt. In the clean-clone runs the input noise at
+fast_hot went from 5.98 to 6.13 pA/rtHz, because the OTA's share of the input noise at f0 grows
+with the square root of the capacitance at Z over that at Y.
 
 The crossings record runs the same grid with the passives opposed to the process as well. There
 the band spans 393.4 kHz (ff, 1.62 V, 85 C, high R and C) to 635.6 kHz (ss, 1.98 V, -40 C, low
